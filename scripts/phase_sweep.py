@@ -3,7 +3,7 @@
 import re
 import sys
 
-FIGURES = ("dc_rejection_db", "gain_vpa", "offset_mv", "idd_active_ua")
+FIGURES = ("dc_rejection_db", "gain_vpa", "offset_mv", "unmod_change_mv", "idd_active_ua")
 LINE = re.compile(r"^chan (\S+) code=(\d+)(?:\.0)?: (.*)$")
 
 
@@ -16,12 +16,12 @@ def rows(text):
         corner, code, rest = match[1], int(match[2]), match[3]
         values = dict(re.findall(r"(\w+)=([-+\d.eE]+|none)(?:,|$)", rest))
         if all(name in values and values[name] != "none" for name in FIGURES):
-            found[code] = [corner, code, *(values[name] for name in FIGURES), "ran"]
+            found[corner, code] = [corner, code, *(values[name] for name in FIGURES), "ran"]
         else:
-            found[code] = [corner, code, *([""] * len(FIGURES)), "failed: " + rest.replace(",", ";")]
+            found[corner, code] = [corner, code, *([""] * len(FIGURES)), "failed: " + rest.replace(",", ";")]
     if not found:
         raise ValueError("no line of a chan run at a code was found")
-    return [found[code] for code in sorted(found)]
+    return [found[key] for key in sorted(found)]
 
 
 def main(argv):
