@@ -47,6 +47,7 @@ def figures(data, vdd):
         "gain_vpa": signal / MEAN_LIGHT,
         "offset_mv": 1e3 * change["dark"],
         "unmod_change_mv": 1e3 * residue,
+        "mod_out_mv": 1e3 * waves.at(t, differential, spans[2][1]),
         "idd_active_ua": 1e6 * waves.mean(t, supply, start, end - SETTLE_HOLD),
         "shot_noise_pa_rthz": 1e12 * math.sqrt(2 * Q * MEAN_LIGHT),
     }

@@ -38,6 +38,7 @@ def test_known_frames():
     assert result["gain_vpa"] == pytest.approx(signal / 1e-6, rel=1e-3)
     assert result["dc_rejection_db"] == pytest.approx(20 * math.log10(signal / residue), abs=0.05)
     assert result["offset_mv"] == pytest.approx(20, rel=1e-3)
+    assert result["mod_out_mv"] == pytest.approx(370, rel=1e-3)
     assert result["idd_active_ua"] == pytest.approx(200.0, rel=1e-6)
     assert result["shot_noise_pa_rthz"] == pytest.approx(0.566, abs=0.001)
 
@@ -46,6 +47,7 @@ def test_sign_of_gain_follows_the_output():
     result = chan_figures.figures(channel([-0.02, -0.0236, -0.37]), VDD)
     assert result["gain_vpa"] < 0
     assert result["offset_mv"] < 0
+    assert result["mod_out_mv"] == pytest.approx(-370, rel=1e-3)
 
 
 def test_frames_in_the_wrong_order_give_another_answer():
