@@ -134,3 +134,18 @@ control-cosim: build/logic/control_cosim.sp build/control.vvp
 build/light/hold.inc: scripts/light.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< --out $@ --seed 3 --stop 25u --segment 0:25u:mod
+
+# intcap: the drawn MIM array and its picture (doc/layout/intcap.png, from KLayout with the kit's layer colours)
+.PHONY: layout-intcap
+
+layout-intcap: build/layout/intcap.gds doc/layout/intcap.png
+
+build/layout/intcap.gds: layout/intcap.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/intcap.log 2>&1
+	@test -s $@ || { tail -20 build/layout/intcap.log; exit 1; }
+
+doc/layout/intcap.png: build/layout/intcap.gds
+	@mkdir -p $(@D)
+	$${PYTHON_EXE:-python3} -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('$<', 0); view.load_layer_props('$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp'); view.max_hier(); view.zoom_fit(); view.save_image('$@', 1000, 420)"

@@ -88,7 +88,7 @@ C {lab_pin.sym} 1320 280 0 0 {name=l40 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cd1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 0 530 0 0 {name=l42 lab=VSS}
-T {dummies of the ring, shorted to VSS} -60 550 0 0 0.2 0.2 {}
+T {the 28 dummies of the ring, shorted to VSS} -60 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 500 0 0 {name=Cd2 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 120 470 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 120 530 0 0 {name=l44 lab=VSS}
@@ -122,3 +122,51 @@ C {lab_pin.sym} 1200 530 0 0 {name=l62 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 500 0 0 {name=Cd12 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1320 530 0 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 750 0 0 {name=Cd13 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 720 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 0 780 0 0 {name=l66 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 750 0 0 {name=Cd14 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 120 720 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 120 780 0 0 {name=l68 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 750 0 0 {name=Cd15 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 720 0 0 {name=l69 lab=VSS}
+C {lab_pin.sym} 240 780 0 0 {name=l70 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 750 0 0 {name=Cd16 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 720 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 360 780 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 750 0 0 {name=Cd17 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 720 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 480 780 0 0 {name=l74 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=Cd18 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 720 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 600 780 0 0 {name=l76 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 750 0 0 {name=Cd19 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 720 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 720 780 0 0 {name=l78 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 750 0 0 {name=Cd20 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 720 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 840 780 0 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 750 0 0 {name=Cd21 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 720 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 960 780 0 0 {name=l82 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 750 0 0 {name=Cd22 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 720 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 1080 780 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 750 0 0 {name=Cd23 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 720 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 1200 780 0 0 {name=l86 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 750 0 0 {name=Cd24 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1320 720 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 1320 780 0 0 {name=l88 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cd25 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 0 1030 0 0 {name=l90 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1000 0 0 {name=Cd26 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 120 970 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 120 1030 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1000 0 0 {name=Cd27 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 970 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 240 1030 0 0 {name=l94 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1000 0 0 {name=Cd28 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 970 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 360 1030 0 0 {name=l96 lab=VSS}
