@@ -134,3 +134,17 @@ control-cosim: build/logic/control_cosim.sp build/control.vvp
 build/light/hold.inc: scripts/light.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< --out $@ --seed 3 --stop 25u --segment 0:25u:mod
+
+# integrator switches, drawn in Magic; the picture is taken from the GDS by KLayout
+.PHONY: layout-intsw
+
+layout-intsw: build/layout/intsw.gds doc/layout/intsw.png
+
+build/layout/intsw.gds: layout/intsw.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/intsw.log 2>&1
+	@grep -q 'magic drc errors: 0$$' build/layout/intsw.log || { grep 'magic drc errors' build/layout/intsw.log; exit 1; }
+
+doc/layout/intsw.png: build/layout/intsw.gds layout/intsw_png.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/intsw_png.py $< intsw $@
