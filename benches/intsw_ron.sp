@@ -66,7 +66,6 @@ rc_inn c_inn mid 1g
 .meas tran transfer_kohm param='max(max(max(sha, shb), max(ta_p, ta_n)), max(tb_p, tb_n))'
 .meas tran ron_kohm param='max(sample_kohm, transfer_kohm)'
 .meas tran reset_kohm param='max(rt_p, rt_n)'
-.meas tran ron_imbalance_pct param='100 * max(max(abs(sa_p - sa_n) / sa_p, abs(sb_p - sb_n) / sb_p), max(max(abs(ra_p - ra_n) / ra_p, abs(rb_p - rb_n) / rb_p), max(abs(ta_p - ta_n) / ta_p, abs(tb_p - tb_n) / tb_p)))'
 
 * differential voltage left on each capacitor pair by the opening switches
 .meas tran inj_a_mv find par('1000 * ((v(c_lap) - v(c_rap)) - (v(c_lan) - v(c_ran)))') at=68n

@@ -17,10 +17,10 @@ proc around {layer x y hx hy} {
     rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
-# device cells, one per size, placed by their centre
+# device cells, one per size, placed by their centre; inv2 is drawn as two halves in parallel
 set devices {
-    ntap   sky130_fd_pr__nfet_01v8     1   0.15
-    ptap   sky130_fd_pr__pfet_01v8     2   0.15
+    nplate sky130_fd_pr__nfet_01v8     1   0.15
+    pplate sky130_fd_pr__pfet_01v8     2   0.15
     nmid   sky130_fd_pr__nfet_01v8_lvt 2   0.15
     pmid   sky130_fd_pr__pfet_01v8_lvt 4   0.35
     nrt3   sky130_fd_pr__nfet_01v8_lvt 1   0.15
@@ -51,14 +51,14 @@ proc place {key x y {orient ""}} {
     incr count
 }
 
-# gate contact: poly pad, licon, li, mcon, m1 pad, and via1 when the pad meets a gate line
-proc gate_pad {x y via} {
+# gate contact: poly pad, licon, li, mcon, m1 pad and via1 up to the gate line
+proc gate_pad {x y} {
     around poly $x $y 0.175 0.135
     around pc $x $y 0.085 0.085
     around locali $x $y 0.165 0.085
     around viali $x $y 0.085 0.085
     around metal1 $x $y 0.16 0.145
-    if {$via} { around via1 $x $y 0.13 0.13 }
+    around via1 $x $y 0.13 0.13
 }
 
 proc via12 {x y} {
@@ -139,7 +139,7 @@ proc rails {rows} {
 
 # transmission gate: p device over n device, terminals joined by m1 bars across the gap
 # and taken up to the tracks on m2; returns the terminals as {x net} pairs
-proc switch_column {rows x size left right pgate ngate} {
+proc switch_column {rows x size left right} {
     set nkey n$size
     set pkey p$size
     global width length
@@ -159,8 +159,8 @@ proc switch_column {rows x size left right pgate ngate} {
     set hp [expr {$length($pkey) / 2.0}]
     rect poly [expr {$x - $hn}] $ng [expr {$x + $hn}] [dict get $rows nb]
     rect poly [expr {$x - $hp}] [dict get $rows pt] [expr {$x + $hp}] $pg
-    gate_pad $x $ng [expr {$ngate eq "bottom"}]
-    gate_pad $x $pg [expr {$pgate eq "top"}]
+    gate_pad $x $ng
+    gate_pad $x $pg
 
     return [list [expr {$x - 0.27}] $left [expr {$x + 0.27}] $right]
 }
@@ -266,21 +266,21 @@ proc tracks {rows trackrows terminals} {
 }
 
 # one strip: switch pairs on both halves, mirrored, and the phase driver at the axis
-proc strip {base size wn wp phase columns trackrows {extra {}}} {
+proc strip {base wn wp phase columns trackrows {extra {}}} {
     global mirror
     set rows [strip_rows $base $wn $wp]
     rails $rows
     set terminals {}
     set xs {}
     foreach col $columns {
-        lassign $col x outer inner colsize pgate ngate
-        lappend terminals {*}[switch_column $rows -$x $colsize $outer $inner $pgate $ngate]
-        lappend terminals {*}[switch_column $rows $x $colsize $mirror($inner) $mirror($outer) $pgate $ngate]
+        lassign $col x outer inner colsize
+        lappend terminals {*}[switch_column $rows -$x $colsize $outer $inner]
+        lappend terminals {*}[switch_column $rows $x $colsize $mirror($inner) $mirror($outer)]
         lappend xs -$x $x
     }
     foreach col $extra {
         lassign $col x left right colsize
-        lappend terminals {*}[switch_column $rows $x $colsize $left $right top bottom]
+        lappend terminals {*}[switch_column $rows $x $colsize $left $right]
         lappend xs $x
     }
     if {$phase ne ""} {
@@ -297,17 +297,17 @@ proc strip {base size wn wp phase columns trackrows {extra {}}} {
 # strips from the bottom: reset, reset middle nodes, transfer, right-plate sampling, left-plate
 # sampling; Cs_a and Cs_b strips are alike
 set y 0
-set rt [strip $y mid 2 4 rt {
-    {6.0 inn rmp mid top bottom}
-    {3.6 rmp outp mid top bottom}
+set rt [strip $y 2 4 rt {
+    {6.0 inn rmp mid}
+    {3.6 rmp outp mid}
 } {{outp outn} {rmp rmn} - - {inn inp}}]
 
 # The middle-node switches take the reset phases the other way round, so they sit in a strip
 # of their own whose gate lines are swapped: rt_b reaches its bottom line through the axis and
 # rt_t its top line through two jumpers outside the reset strip's columns.
 set y [expr {[dict get $rt top] + 0.45}]
-set rt3 [strip $y rt3 1 2 "" {
-    {6.0 rmp vcm rt3 top bottom}
+set rt3 [strip $y 1 2 "" {
+    {6.0 rmp vcm rt3}
 } {{rmp rmn} - vcm}]
 rect metal2 -0.15 [expr {[dict get $rt pg] - 0.13}] 0.15 [expr {[dict get $rt3 ng] + 0.13}]
 gate_line [dict get $rt3 ng] -6.0 6.0
@@ -318,23 +318,26 @@ foreach dir {-1 1} {
 gate_line [dict get $rt ng] -7.5 7.5
 gate_line [dict get $rt3 pg] -7.5 7.5
 
+# The two shorting switches cannot both sit on the axis. With the a pair's on the left and the
+# b pair's on the right, the strip is its own mirror image once p, n and a, b are exchanged, so
+# their injection errors on the two pairs are opposite and cancel in the sum at the summing nodes.
 set y [expr {[dict get $rt3 top] + 0.45}]
-set phi2 [strip $y mid 2 4 phi2 {
-    {8.4 ra_ap inn mid top bottom}
-    {6.0 ra_bp inn mid top bottom}
+set phi2 [strip $y 2 4 phi2 {
+    {8.4 ra_ap inn mid}
+    {6.0 ra_bp inn mid}
 } {{ra_ap ra_an} {ra_bp ra_bn} {la_ap la_bn} la_bp la_an {inn inp}} {
-    {-3.6 la_ap la_an tap}
-    {3.6 la_bp la_bn tap}
+    {-3.6 la_ap la_an plate}
+    {3.6 la_bp la_bn plate}
 }]
 
 set y [expr {[dict get $phi2 top] + 0.45}]
-set phi1e [strip $y mid 2 4 phi1e {{3.6 vcm ra_ap mid top bottom}} {vcm - {ra_ap ra_an}}]
+set phi1e [strip $y 2 4 phi1e {{3.6 vcm ra_ap mid}} {vcm - {ra_ap ra_an}}]
 set y [expr {[dict get $phi1e top] + 0.45}]
-set phi1de [strip $y mid 2 4 phi1de {{3.6 vcm ra_bp mid top bottom}} {vcm - {ra_bp ra_bn}}]
+set phi1de [strip $y 2 4 phi1de {{3.6 vcm ra_bp mid}} {vcm - {ra_bp ra_bn}}]
 set y [expr {[dict get $phi1de top] + 0.45}]
-set phi1 [strip $y tap 1 2 phi1 {{3.6 tap_a la_ap tap top bottom}} {{tap_a tap_b} - {la_ap la_an}}]
+set phi1 [strip $y 1 2 phi1 {{3.6 tap_a la_ap plate}} {{tap_a tap_b} - {la_ap la_an}}]
 set y [expr {[dict get $phi1 top] + 0.45}]
-set phi1d [strip $y tap 1 2 phi1d {{3.6 tap_a la_bp tap top bottom}} {{tap_a tap_b} - {la_bp la_bn}}]
+set phi1d [strip $y 1 2 phi1d {{3.6 tap_a la_bp plate}} {{tap_a tap_b} - {la_bp la_bn}}]
 
 # spines on m2 down to the bottom edge, where the ports are labelled
 set ports {VDDA VSS tap_a tap_b vcm inp inn outp outn la_ap la_an la_bp la_bn ra_ap ra_an ra_bp ra_bn}
