@@ -303,20 +303,20 @@ set rt [strip $y 2 4 rt {
 } {{outp outn} {rmp rmn} - - {inn inp}}]
 
 # The middle-node switches take the reset phases the other way round, so they sit in a strip
-# of their own whose gate lines are swapped: rt_b reaches its bottom line through the axis and
-# rt_t its top line through two jumpers outside the reset strip's columns.
+# of their own whose gate lines are swapped: rt_b reaches its bottom line on m2 and rt_t its top
+# line on m4, both along the axis, where no summing-node track runs.
 set y [expr {[dict get $rt top] + 0.45}]
 set rt3 [strip $y 1 2 "" {
     {6.0 rmp vcm rt3}
 } {{rmp rmn} - vcm}]
 rect metal2 -0.15 [expr {[dict get $rt pg] - 0.13}] 0.15 [expr {[dict get $rt3 ng] + 0.13}]
-gate_line [dict get $rt3 ng] -6.0 6.0
-foreach dir {-1 1} {
-    set jx [expr {$dir * 7.5}]
-    rect metal2 [expr {$jx - 0.15}] [expr {[dict get $rt ng] - 0.13}] [expr {$jx + 0.15}] [expr {[dict get $rt3 pg] + 0.13}]
+foreach y [list [dict get $rt ng] [dict get $rt3 pg]] {
+    via23 0 $y
+    around metal3 0 $y 0.25 0.25
+    around via3 0 $y 0.16 0.16
+    around metal4 0 $y 0.2 0.2
 }
-gate_line [dict get $rt ng] -7.5 7.5
-gate_line [dict get $rt3 pg] -7.5 7.5
+rect metal4 -0.2 [dict get $rt ng] 0.2 [dict get $rt3 pg]
 
 # The two shorting switches cannot both sit on the axis. With the a pair's on the left and the
 # b pair's on the right, the strip is its own mirror image once p, n and a, b are exchanged, so
@@ -362,5 +362,4 @@ drc catchup
 puts "magic drc errors: [drc list count total]"
 foreach {why boxes} [drc listall why] { puts "drc: [llength $boxes] $why [lrange $boxes 0 3]" }
 gds write $out/intsw.gds
-save $out/intsw.mag
 quit -noprompt
