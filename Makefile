@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlists rtl light typ wake logic-count phase-sweep clock-limits chan-fine python-packages test clean
 
-all: netlists rtl light
+all: netlists rtl light layout
 
 # leaf cells from xschem
 # xschem comments out the top .subckt line unless asked for an LVS netlist, which
@@ -139,17 +139,22 @@ build/light/hold.inc: scripts/light.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< --out $@ --seed 3 --stop 25u --segment 0:25u:mod
 
-# intcap: the drawn MIM array and its picture (doc/layout/intcap.png, from KLayout with the kit's layer colours)
-.PHONY: layout-intcap
+# drawn core: each cell's own Magic script writes its GDS; the pictures come from KLayout
+DRAWN := intsw intcap
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout-intcap: build/layout/intcap.gds doc/layout/intcap.png
+.PHONY: layout pictures
 
-build/layout/intcap.gds: layout/intcap.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/intcap.log 2>&1
-	@test -s $@ || { tail -20 build/layout/intcap.log; exit 1; }
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-doc/layout/intcap.png: build/layout/intcap.gds
+pictures: $(DRAWN:%=doc/layout/%.png)
+
+doc/layout/%.png: build/layout/%.gds layout/picture.py
 	@mkdir -p $(@D)
-	$${PYTHON_EXE:-python3} -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('$<', 0); view.load_layer_props('$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp'); view.max_hier(); view.zoom_fit(); view.save_image('$@', 1000, 420)"
+	$${PYTHON_EXE:-python3} layout/picture.py $< $* $@
