@@ -20,7 +20,7 @@ proc around {layer x y hx hy} {
 # device cells, one per size, placed by their centre; inv2 is drawn as two halves in parallel
 set devices {
     nplate sky130_fd_pr__nfet_01v8     1   0.15
-    pplate sky130_fd_pr__pfet_01v8     2   0.15
+    pplate sky130_fd_pr__pfet_01v8     3   0.15
     nmid   sky130_fd_pr__nfet_01v8_lvt 2   0.15
     pmid   sky130_fd_pr__pfet_01v8_lvt 4   0.35
     nrt3   sky130_fd_pr__nfet_01v8_lvt 1   0.15
@@ -335,9 +335,9 @@ set phi1e [strip $y 2 4 phi1e {{3.6 vcm ra_ap mid}} {vcm - {ra_ap ra_an}}]
 set y [expr {[dict get $phi1e top] + 0.45}]
 set phi1de [strip $y 2 4 phi1de {{3.6 vcm ra_bp mid}} {vcm - {ra_bp ra_bn}}]
 set y [expr {[dict get $phi1de top] + 0.45}]
-set phi1 [strip $y 1 2 phi1 {{3.6 tap_a la_ap plate}} {{tap_a tap_b} - {la_ap la_an}}]
+set phi1 [strip $y 1 3 phi1 {{3.6 tap_a la_ap plate}} {{tap_a tap_b} - {la_ap la_an}}]
 set y [expr {[dict get $phi1 top] + 0.45}]
-set phi1d [strip $y 1 2 phi1d {{3.6 tap_a la_bp plate}} {{tap_a tap_b} - {la_bp la_bn}}]
+set phi1d [strip $y 1 3 phi1d {{3.6 tap_a la_bp plate}} {{tap_a tap_b} - {la_bp la_bn}}]
 
 # spines on m2 down to the bottom edge, where the ports are labelled
 set ports {VDDA VSS tap_a tap_b vcm inp inn outp outn la_ap la_an la_bp la_bn ra_ap ra_an ra_bp ra_bn}

@@ -17,7 +17,7 @@ view.max_hier()
 
 colours = {
     (64, 20): "#c8e6c9", (65, 20): "#4caf50", (66, 20): "#e53935", (67, 20): "#8e24aa",
-    (68, 20): "#1e88e5", (69, 20): "#fb8c00", (70, 20): "#00897b",
+    (68, 20): "#1e88e5", (69, 20): "#fb8c00", (70, 20): "#00897b", (71, 20): "#5c6bc0", (89, 44): "#fdd835",
 }
 for layer in view.each_layer():
     key = (layer.source_layer, layer.source_datatype)

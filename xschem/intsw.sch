@@ -156,8 +156,8 @@ C {lab_pin.sym} 20 370 0 1 {name=l97 lab=la_ap}
 C {lab_pin.sym} -20 400 0 0 {name=l98 lab=phi1_t}
 C {lab_pin.sym} 20 430 0 1 {name=l99 lab=tap_a}
 C {lab_pin.sym} 20 400 0 1 {name=l100 lab=VSS}
-T {left plate of Cs_a to the tap} -60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 400 0 0 {name=MSalpp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {left plate of Cs_a to the tap; at 1.27 V (ss_cold) the nmos has 0.35 V of drive, so the pmos (W=3) carries the path alone, 3.8 kOhm there against 6 at W=2} -60 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 150 400 0 0 {name=MSalpp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 370 0 1 {name=l101 lab=tap_a}
 C {lab_pin.sym} 130 400 0 0 {name=l102 lab=phi1_b}
 C {lab_pin.sym} 170 430 0 1 {name=l103 lab=la_ap}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 420 370 0 1 {name=l105 lab=la_an}
 C {lab_pin.sym} 380 400 0 0 {name=l106 lab=phi1_t}
 C {lab_pin.sym} 420 430 0 1 {name=l107 lab=tap_b}
 C {lab_pin.sym} 420 400 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 550 400 0 0 {name=MSalnp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 550 400 0 0 {name=MSalnp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 370 0 1 {name=l109 lab=tap_b}
 C {lab_pin.sym} 530 400 0 0 {name=l110 lab=phi1_b}
 C {lab_pin.sym} 570 430 0 1 {name=l111 lab=la_an}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 780 400 0 0 {name=l114 lab=phi1d_t}
 C {lab_pin.sym} 820 430 0 1 {name=l115 lab=tap_a}
 C {lab_pin.sym} 820 400 0 1 {name=l116 lab=VSS}
 T {left plate of Cs_b} 740 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 400 0 0 {name=MSblpp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 950 400 0 0 {name=MSblpp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 970 370 0 1 {name=l117 lab=tap_a}
 C {lab_pin.sym} 930 400 0 0 {name=l118 lab=phi1d_b}
 C {lab_pin.sym} 970 430 0 1 {name=l119 lab=la_bp}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 1220 370 0 1 {name=l121 lab=la_bn}
 C {lab_pin.sym} 1180 400 0 0 {name=l122 lab=phi1d_t}
 C {lab_pin.sym} 1220 430 0 1 {name=l123 lab=tap_b}
 C {lab_pin.sym} 1220 400 0 1 {name=l124 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 400 0 0 {name=MSblnp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 400 0 0 {name=MSblnp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 370 0 1 {name=l125 lab=tap_b}
 C {lab_pin.sym} 1330 400 0 0 {name=l126 lab=phi1d_b}
 C {lab_pin.sym} 1370 430 0 1 {name=l127 lab=la_bn}
@@ -241,7 +241,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l162 lab=phi2_t}
 C {lab_pin.sym} 20 930 0 1 {name=l163 lab=la_an}
 C {lab_pin.sym} 20 900 0 1 {name=l164 lab=VSS}
 T {left plates shorted: only differential charge moves} -60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 900 0 0 {name=MSashp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 150 900 0 0 {name=MSashp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 870 0 1 {name=l165 lab=la_an}
 C {lab_pin.sym} 130 900 0 0 {name=l166 lab=phi2_b}
 C {lab_pin.sym} 170 930 0 1 {name=l167 lab=la_ap}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 420 870 0 1 {name=l169 lab=la_bp}
 C {lab_pin.sym} 380 900 0 0 {name=l170 lab=phi2_t}
 C {lab_pin.sym} 420 930 0 1 {name=l171 lab=la_bn}
 C {lab_pin.sym} 420 900 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 550 900 0 0 {name=MSbshp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 550 900 0 0 {name=MSbshp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 870 0 1 {name=l173 lab=la_bn}
 C {lab_pin.sym} 530 900 0 0 {name=l174 lab=phi2_b}
 C {lab_pin.sym} 570 930 0 1 {name=l175 lab=la_bp}

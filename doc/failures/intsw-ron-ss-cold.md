@@ -10,7 +10,9 @@ and the mid-supply switches stay at or below 4.76 kOhm at every corner.
 Cause: at 1.27 V the n-channel device of the transmission gate has only 0.35 V of gate drive,
 so the p-channel device (W = 2 um, L = 0.15 um) carries the path nearly alone.
 
-Fix, not yet applied: a wider p-channel device on the left-plate switches. A single gate simulated
-at ss_cold with the sign-off model set (nfet W = 1 um, channel at 1.27 V, 10 uA) gave 5.97 kOhm
-at W = 2 um, 4.67 kOhm at W = 2.5 um and 3.84 kOhm at W = 3 um. The wider device adds charge
-injection and load on the taps in proportion, so the change must go through the channel benches.
+Fix: the p-channel devices of the four left-plate switches and of the two shorting switches are
+W = 3 um. A single gate simulated at ss_cold with the sign-off model set (nfet W = 1 um, channel at
+1.27 V, 10 uA) gave 5.97 kOhm at W = 2 um, 4.67 kOhm at W = 2.5 um and 3.84 kOhm at W = 3 um. On
+the redrawn layout the bench's worst switch is then a mid-supply one, 4.76 kOhm at ss_cold
+(signoff run signoff/intsw.toml, extracted). The wider device adds charge injection and load on the
+taps in proportion, which the channel benches carry.
