@@ -140,10 +140,10 @@ build/light/hold.inc: scripts/light.py
 	$(PYTHON) $< --out $@ --seed 3 --stop 25u --segment 0:25u:mod
 
 # drawn core: each cell's own Magic script writes its GDS; the pictures come from KLayout
-DRAWN := intsw intcap
+DRAWN := intsw intcap ota
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout pictures
+.PHONY: layout pictures layout-ota
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -154,6 +154,8 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 pictures: $(DRAWN:%=doc/layout/%.png)
+
+layout-ota: build/layout/ota.gds doc/layout/ota.png
 
 doc/layout/%.png: build/layout/%.gds layout/picture.py
 	@mkdir -p $(@D)
