@@ -3,7 +3,8 @@
 
 Finite OTA gain makes each transfer lose a share of the output, so a staircase's step falls in
 proportion to its level; that leak is linear and sets no range. The range ends where a step
-departs by more than 1% of the input step from the straight line that the steps near reset follow."""
+departs by more than 1% of the input step from the straight line that the steps near reset follow,
+judged on the mean of three successive steps so that the transient's own spread does not end it."""
 import os
 import sys
 
@@ -13,6 +14,7 @@ import waves
 
 TOLERANCE = 0.01
 NEAR_RESET = 0.2
+SMOOTH = 3
 SETTLE = 2e-9
 COLUMNS = ["v(vop)", "v(von)", "v(phi2)"]
 
@@ -28,12 +30,15 @@ def leak_line(levels, steps):
 
 def edge(levels, step, slope):
     """Last level of a staircase before a step leaves the line by more than the tolerance."""
-    steps = np.diff(levels)
-    outside = np.abs(steps - (step + slope * np.abs(levels[:-1]))) > TOLERANCE * step
-    outside &= np.abs(levels[:-1]) > NEAR_RESET
+    departure = np.diff(levels) - (step + slope * np.abs(levels[:-1]))
+    smooth = np.convolve(departure, np.ones(SMOOTH) / SMOOTH, mode="valid")
+    outside = np.abs(smooth) > TOLERANCE * step
+    # each mean stands for the middle step of its three
+    centre = levels[SMOOTH // 2:SMOOTH // 2 + smooth.size]
+    outside &= np.abs(centre) > NEAR_RESET
     if not outside.any():
         raise waves.WaveError("the staircase never left the line, so the range is not found")
-    return levels[np.flatnonzero(outside)[0]]
+    return centre[np.flatnonzero(outside)[0]]
 
 
 def figures(data, vdd, split):

@@ -34,23 +34,34 @@ def staircase(step_up=0.02, top=0.6, step_down=-0.02, bottom=-0.5, leak=0.0, dt=
 
 def test_known_range():
     result = swing_figures.figures(staircase(), VDD, SPLIT)
-    assert result["swing_top_v"] == pytest.approx(0.6, abs=1e-6)
-    assert result["swing_bottom_v"] == pytest.approx(-0.5, abs=1e-6)
-    assert result["linear_range_v"] == pytest.approx(1.1, abs=1e-6)
+    # the mean of three steps sees the first short step one step early
+    assert result["swing_top_v"] == pytest.approx(0.58, abs=1e-6)
+    assert result["swing_bottom_v"] == pytest.approx(-0.48, abs=1e-6)
+    assert result["linear_range_v"] == pytest.approx(1.06, abs=1e-6)
     assert result["swing_step_mv"] == pytest.approx(20, rel=1e-6)
 
 
 def test_linear_leak_sets_no_range():
     result = swing_figures.figures(staircase(leak=0.05), VDD, SPLIT)
-    assert result["linear_range_v"] == pytest.approx(1.1, abs=0.03)
+    assert result["linear_range_v"] == pytest.approx(1.06, abs=0.03)
     assert result["swing_leak_pct_per_v"] == pytest.approx(5, abs=0.2)
 
 
 def test_unequal_sides_in_both_orders():
     low_top = swing_figures.figures(staircase(top=0.3, bottom=-0.7), VDD, SPLIT)
     low_bottom = swing_figures.figures(staircase(top=0.7, bottom=-0.3), VDD, SPLIT)
-    assert (low_top["swing_top_v"], low_top["swing_bottom_v"]) == pytest.approx((0.3, -0.7), abs=1e-6)
-    assert (low_bottom["swing_top_v"], low_bottom["swing_bottom_v"]) == pytest.approx((0.7, -0.3), abs=1e-6)
+    assert (low_top["swing_top_v"], low_top["swing_bottom_v"]) == pytest.approx((0.28, -0.68), abs=1e-6)
+    assert (low_bottom["swing_top_v"], low_bottom["swing_bottom_v"]) == pytest.approx((0.68, -0.28), abs=1e-6)
+
+
+def test_one_stray_step_does_not_end_the_range():
+    data = staircase()
+    t, phi2 = data["time"], data["v(phi2)"]
+    ends = t[1:][(phi2[:-1] > 0.9) & (phi2[1:] < 0.9)]
+    stray = (t > ends[14]) & (t < 11e-6)
+    data["v(vop)"] = data["v(vop)"] + np.where(stray, 0.0004, 0) / 2
+    data["v(von)"] = data["v(von)"] - np.where(stray, 0.0004, 0) / 2
+    assert swing_figures.figures(data, VDD, SPLIT)["swing_top_v"] == pytest.approx(0.58, abs=1e-3)
 
 
 def test_swapped_polarity_fails():
