@@ -45,7 +45,9 @@ cadc_n von 0 1p
 
 .include "$ROOT/spice/integrator.spice"
 
-.option num_threads=1
+* KLU takes about 23 Newton iterations a time point here with the drawn array's coupling
+* capacitors and the pulse-source phases, so this bench uses the default sparse solver
+.option num_threads=1 sparse
 .control
 save v(vop) v(von) v(phi2)
 tran 2n 21.5u

@@ -20,7 +20,13 @@ iteration counts do not depend on it.
 
 Cause: the array's extraction adds 0.1 to 2 fF between the plates of different capacitors, many
 of them between right plates that float between phi1e and phi2. With those, KLU needed about 23
-Newton iterations a time point instead of 4, and twice the time points. The default sparse
-solver handles the same netlist normally.
+Newton iterations a time point instead of 4 in the swing bench, and twice the time points. The
+default sparse solver handles the same netlist normally.
 
-Fix: the [spice] options of every configuration drop klu. Device bypass stays.
+The channel does not show it. The first 3 us of chan at tt with the drawn ota, intsw and intcap
+took 148 s, 10448 time points and 59635 iterations with KLU, and 212 s, 10566 time points and
+60512 iterations with the sparse solver (two decks of probes run together by signoff sim), so
+KLU stays for every bench but swing.
+
+Fix: benches/swing.sp sets the sparse solver with `.option sparse`, which overrides the klu of
+the configuration's options.
