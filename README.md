@@ -106,14 +106,15 @@ dmdrv duty error 0.5 to 7.9 ps, power-down current at most 4.1 nA. bias_start di
 ## Using it
 
 The project needs the tools of this machine: ngspice with XSPICE and its Icarus co-simulation,
-Icarus Verilog, xschem, Yosys, Python 3 with numpy, the sky130A kit under `PDK_ROOT`, and
+Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout, Python 3 with numpy, the sky130A kit under
+`PDK_ROOT`, and
 `signoff`, the sign-off command that judges every figure against the specification. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending with its reason.
 
 On a fresh machine, from a clone:
 
-    make typ     # builds the netlists and the logic, then runs the channel at 27 C and 1.8 V
+    make typ     # builds the netlists, the logic and the drawn core, then runs the channel at 27 C and 1.8 V
     make test    # installs pytest and scipy from PyPI where missing, then runs the project's tests
 
 `.ci/run` builds everything, runs `signoff run` on every configuration in signoff/, prints
@@ -123,7 +124,9 @@ signoff/pending, runs `make test` and prints its own wall and CPU time.
 |---|---|
 | `make typ` | chan at tt, prints the demodulation gain and the DC rejection |
 | `make wake` | wake at tt, prints the wake-up time and the first frame's gain |
-| `make phase-sweep` | chan at tt at all 16 delay codes, table in runs/phase_sweep_tt.csv |
+| `make phase-sweep` | chan at all 16 delay codes at tt, ss_cold and ff_hot, a table a corner in runs/phase_sweep_CORNER.csv; `make phase-sweep-CORNER` runs one corner |
+| `make layout` | the drawn ota, intsw and intcap, each from its Magic script in layout/ |
+| `make pictures` | doc/layout/CELL.png of each drawn cell, from KLayout |
 | `make clock-limits` | chan at tt with the clock's high time at 24.98 and 25.02 ns, in runs/ |
 | `make chan-fine` | chan at tt at reltol 5e-5 and a 0.4 ns maximum step (a fifth of the benches' 2 ns), in runs/ |
 | `make crossed` | the blocks' short benches at six corners beside the locked three, in runs/ |
@@ -135,12 +138,13 @@ signoff/pending, runs `make test` and prints its own wall and CPU time.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: bias, demod, dmdrv, lpf, ota, intsw, intcap |
+| layout/ | Magic scripts of the drawn ota, intsw and intcap, and the picture script |
 | spice/ | levels above the leaves: integrator, hark_lockin, the control's co-simulation wrapper |
 | rtl/ | seq, phasectl and their co-simulation top (RTL), phasegen (structural, kit cells) |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | measurements, the light source, the cell netlister, the logic count |
 | tests/ | pytest tests, the Icarus test and the co-simulation test, cases, planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the channel's configuration, the drawn cells' own configurations (ota, intsw, intcap), the locked limits and the pending list |
 | probes/ | configurations for runs outside CI: the crossed corners and the convergence run |
 | runs/ | recorded results of the long make targets |
-| doc/ | design review table and failure notes |
+| doc/ | design review table, failure notes and the drawn cells' pictures |
