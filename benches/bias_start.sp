@@ -35,7 +35,7 @@ xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=2 m=2
 .option num_threads=1
 .control
 save v(vdda) v(en) i(vdda) v(xbias.nr) v(vbn) v(vbp) v(vbnc) v(vbpc) v(vcg) v(vbk) v(vcm) v(pd_in)
-tran 0.5n 5u
+tran 0.5n 5u uic
 
 * final values, the en edge and the settling of the core and each line come from
 * scripts/bias_start_figures.py

@@ -23,43 +23,39 @@ timing path of sky130_fd_sc_hd cells places the sample pair with a 16-tap delay 
 
 ## Results
 
-Every figure comes from the schematic, because no layout is drawn yet, with delay code 8 and the
-clock's high time at 25.02 ns, the long end of its pin tolerance, from this run:
+ota, intsw and intcap are drawn (layout/, doc/layout/) and every channel bench simulates their
+extracted netlists (capacitance only); bias, demod, dmdrv and lpf are still schematics with
+estimated wire loads. Delay code 8 and the clock's high time at 25.02 ns, the long end of its pin
+tolerance, hold throughout. The figures come from this run unless a row names another:
 
-- E: `.ci/run` on a clean clone of commit e2e2a35 with an empty HOME: `signoff run` ended SIGNOFF
-  OPEN after 76 minutes of wall time (26782 CPU seconds). The script then stopped, because it
-  compared the whole verdict line with the bare words SIGNOFF OPEN; the comparison is mended in
-  the next commit, and the rest of the script (the pending list and `make test`, 123 tests
-  passed) was run on the same clone.
+- F: `.ci/run` on a clean clone of commit @F_COMMIT@ with an empty HOME: @F_VERDICT@
 
 A figure that misses its limit stands in signoff/pending with its reason.
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| DC rejection, dB (at least 40) | 48.5 | 36.7, missed | 45.2 | E |
-| DC rejection under mismatch, worst seed at tt, dB (at least 30) | 40.5 (seeds 1 to 6: 43.7, 56.1, 53.3, 49.8, 54.0, 40.5) | | | E |
-| Demodulation gain, kV/A (within 35% of tt) | 288 | 255 (ratio 0.88) | 294 (ratio 1.02) | E |
-| Dark offset, mV (budget 80) | 59.4 | 56.2 | 47.6 | E |
-| Active current on VDDA and VDDD, uA (at most 350 at tt) | 184 (about 204 with seq and phasectl, see below) | 130 | 255 | E |
-| Power-down current on VDDA, nA (at most 500 at ff_hot) | | | 4.1 | E |
-| Wake-up, ns (at most 1500; stretch 700) | 542 | 1189 | 636 | E |
-| OTA phase margin, degrees (at least 60) | 73.5 | 74.1 | 73.5 | E |
-| Common-mode loop phase margin, degrees (at least 45) | 87.2 | 80.3 | 88.6 | E |
-| Bias start-up, ns (at most 1500) | 264 | 310 | 235 | E |
-| Noise and the model's gain | not built | | | |
+@SPEC_ROWS@
 
 Rows of the project's own:
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Demodulation efficiency of the front end (at least 0.55, budget 0.75) | 0.671 | 0.571 | 0.788 | E |
-| Duty error added by dmdrv, ps (at most 15) | 6.9 | 4.3 | 6.6 | E |
-| Sample pair spacing error beyond the clock's own, ns (at most 0.1) | 0.072 | 0.056 | 0.058 | E |
-| Smallest non-overlap gap between phases, ns (at least 5) | 24.9 | 24.9 | 25.0 | E |
-| Delay D at codes 0, 8 and 15, ns (at most 45 at code 15) | 1.1, 4.3, 7.0 | 1.8, 4.3, 6.3 | 0.9, 3.2, 5.2 | E |
-| Transfers of a 3-transfer frame at codes 0, 8 and 15 (exactly 3) | 3, 3, 3 | 3, 3, 3 | 3, 3, 3 | E |
-| Differential droop over a 10 us hold, mV (at most 2) | | | 1.08 | E |
-| Common-mode drift over a 10 us hold, mV (at most 10) | | | 0.94 | E |
+@OWN_ROWS@
+
+The drawn cells, each signed off by its own configuration (signoff/ota.toml, intsw.toml and
+intcap.toml) in run F, with zero DRC errors in the kit's KLayout deck and Magic's full rules and an
+LVS match:
+
+| Cell | Area, um2 | Row on the block alone (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+@CELL_ROWS@
+
+The OTA's bench biases it from a fixture of the bias block's vbp, vbpc and vbnc branches fed with
+their tt currents at every corner, because the bias block is not drawn; the OTA with its real bias
+at every corner is the channel configuration's ota_ac row. The input pair sits in an isolated
+p-well (deep n-well) with its bulk on the tail, as in the schematic. The array's layout fault (one
+column of Cs_a drawn on Cs_b's plates) is caught by LVS, and the channel's circuit fault (a
+narrower g2 output NMOS in dmdrv) by the duty-error row.
 
 seq and phasectl run in Icarus, so their current is not in the active-current figure. From the
 kit's Liberty (tt, 1.8 V) each of their 40 flops draws about 0.5 uA at a 20 MHz clock, about
@@ -69,13 +65,19 @@ The clock's high time reaches the dark offset through the keep-alive current. At
 the dark offset was 24.5 mV at 24.98 ns and 61.3 mV at 25.02 ns (0.92 mV a picosecond), and the
 unmodulated frame's residue 1.33 and 2.46 mV, which gave 46.5 and 41.1 dB. These come from
 runs/clock_limits_tt.txt, on commit aa8ce90 at a 0.5 ns step, before the integrator's switches
-and idle state changed. The long limit was the worse one, so every channel bench runs it.
+and idle state changed. The long limit was the worse one, so every channel bench runs it. At the
+short limit the drawn core read 53.0 dB at ss_cold and 52.7 dB at ff_hot (residues 0.56 and
+0.68 mV, dark offsets 28.8 and -5.5 mV; runs/clock_low_corners.txt, commit f70fa7d, extracted
+core), against the long limit's figures in the table, so the long limit stays the worse one at
+every corner.
 
 The delay code is 8: runs/phase_sweep_tt.csv holds DC rejection against all 16 codes at tt
 (commit b77f65e). The unmodulated frame's residues, which the same runs printed as
 unmod_change_mv (not in the table), scatter by a few mV from code to code, as the transient's spread
 does (R21), and codes 6 to 9 form the one band whose residues all stay within 1 mV; code 8 lies
-inside it.
+inside it. runs/phase_sweep_ss_cold.csv holds the same sweep at ss_cold (commit 0cafee3,
+schematic): 35.0 to 41.4 dB, residues of 2.2 to 4.5 mV with no trend across the codes, and 36.7 dB
+at code 8. The sweep at ff_hot and a sweep on the drawn core are not run (signoff/pending).
 
 The channel benches run at reltol 2e-4 with a 2 ns maximum step. `make chan-fine` ran chan at tt at
 reltol 5e-5 with a 0.4 ns step on commit b77f65e (runs/chan_fine_tt.txt, 401 thousand time
@@ -83,7 +85,15 @@ points against 186 thousand): the gain moved by 0.17%, the dark offset from 58.3
 the unmodulated frame's residue from 0.48 to 1.73 mV, so DC rejection read 44.5 dB instead of
 55.5 dB. Both meet 40 dB, but a DC-rejection figure of the channel benches is good only to about
 1.3 mV of residue, about 47 dB against 0.28 V of signal. The 0.1 ns comparison is not run
-(signoff/pending).
+(signoff/pending). At ss_cold the same tighter reltol (5e-5, 2 ns step, commit 21dbed7,
+schematic, probes/fine.toml) read 42.2 dB, with a residue of 1.95 mV and a dark offset of
+65.5 mV, where the benches' 2e-4 read 36.7 dB on the same design; doc/failures/dc-rejection-ss-cold.md
+follows the row's attempts.
+
+The integrator's linear range comes from the swing bench: the integrator and the bias block alone,
+on pulse-source phases, step the output by about 23 mV a transfer from reset in each polarity, and
+the range ends where the mean of three steps leaves the straight line of the finite-gain leak that
+the steps near reset follow by more than 1% of a step.
 
 The wake-up time runs from the sleep release until every bias line is within 2% of its value at
 ready and the output common mode, taken as its mean over one clock period so that the integrator's
@@ -92,10 +102,13 @@ own switching spikes are not read as its level, within 10 mV.
 Beside the three locked corners, `make crossed` ran the blocks' short benches (ota_ac, bias_start,
 frontend, dmdrv_duty, sleep, drv_sleep) at ff 105 C 1.62 V, ss -40 C 1.98 V, ss -40 C with low
 passives, ff 105 C with high passives, sf -40 C 1.62 V and fs 105 C 1.62 V (runs/crossed_corners.txt,
-commit ab9ff1d, schematic). Every row held there: OTA phase margin 73.6 to 74.7 degrees,
+commit ab9ff1d, schematic, before the core was drawn; a rerun on the drawn core was stopped
+unfinished). Every row held there: OTA phase margin 73.6 to 74.7 degrees,
 common-mode margin 83.1 to 92.0, bias start-up 265 to 340 ns, front-end efficiency 0.572 to 0.749,
 dmdrv duty error 0.5 to 7.9 ps, power-down current at most 4.1 nA. bias_start did not finish at sf
--40 C (time step too small at the photodiode node while asleep), which stands in signoff/pending.
+-40 C: the light pulls the photodiode node below VSS during the supply ramp before the sleep clamp
+conducts, and the kit's diode model alone stops ngspice with 'timestep too small' near -0.1 V at
+every process corner and temperature tried, so that case stands in signoff/pending.
 
 | Run-cost budget | Measured | Run |
 |---|---|---|
