@@ -23,24 +23,54 @@ timing path of sky130_fd_sc_hd cells places the sample pair with a 16-tap delay 
 
 ## Results
 
-ota, intsw and intcap are drawn (layout/, doc/layout/) and every channel bench simulates their
-extracted netlists (capacitance only); bias, demod, dmdrv and lpf are still schematics with
-estimated wire loads. Delay code 8 and the clock's high time at 25.02 ns, the long end of its pin
-tolerance, hold throughout. The figures come from this run unless a row names another:
+ota, intsw and intcap are drawn (layout/, doc/layout/). The channel benches simulate the
+extracted netlists (capacitance only) of intsw and intcap and, for now, the ota's schematic; bias,
+demod, dmdrv and lpf are schematics with estimated wire loads. Delay code 8 and the clock's high
+time at 25.02 ns, the long end of its pin tolerance, hold throughout. The figures come from these
+runs:
 
-- F: `.ci/run` on a clean clone of commit @F_COMMIT@ with an empty HOME: @F_VERDICT@
+- F: `.ci/run` on a clean clone of commit 514a7c8 with an empty HOME, in which the channel
+  simulated all three drawn cells extracted. `signoff run` on the channel's configuration took
+  @F_TIME@; it ran every bench, and two rows failed that are not in signoff/pending: wake-up at tt
+  and ff_hot (13.39 and 13.99 us), because the output common mode followed the differential output
+  with the extracted ota, and bias start-up at tt, which ran out of time because a merge had
+  dropped the bench's `uic` (doc/failures/bias-start-operating-point.md). Both are mended in the
+  commits after it: the channel simulates the ota's schematic again (its extracted netlist stands
+  in signoff/pending), and `uic` is back. No whole CI run of those commits exists yet.
+- V: `signoff sim` of wake, swing and bias_start at the three corners on the mended commit
+  (@V_COMMIT@), extracted intsw and intcap, schematic ota.
 
 A figure that misses its limit stands in signoff/pending with its reason.
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-@SPEC_ROWS@
+| DC rejection, dB (at least 40) | 54.1 | 38.8, missed | 54.7 | F |
+| DC rejection under mismatch, worst seed at tt, dB (at least 30) | @SEEDS@ | | | F |
+| Demodulation gain, kV/A (within 35% of tt) | 282 | 251 (ratio 0.89) | 293 (ratio 1.04) | F |
+| Active current on VDDA and VDDD, uA (at most 350 at tt) | 185 (about 205 with seq and phasectl, see below) | 131 | 257 | F |
+| Power-down current on VDDA, nA (at most 500 at ff_hot) | | | 6.7 | F |
+| Wake-up, ns (at most 1500; stretch 700) | @WAKE_TT@ | @WAKE_SS@ | @WAKE_FF@ | V |
+| OTA phase margin, degrees (at least 60), extracted ota | 71.5 | 72.2 | 71.3 | F |
+| Common-mode loop phase margin, degrees (at least 45), extracted ota | 87.2 | 79.7 | 88.6 | F |
+| Bias start-up, ns (at most 1500) | 264 | 310 | 235 | V |
+| DC rejection after extraction, stretch, dB (50) | 54.1, met | 38.8, missed | 54.7, met | F |
+| Noise and the model's gain | not built | | | |
 
 Rows of the project's own:
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-@OWN_ROWS@
+| Dark offset, mV (within 80) | 54.3 | 56.2 | 39.5 | F |
+| Output at the end of the modulated frame, mV (at most 660) | 336 | 307 | 332 | F |
+| Linear range of the integrator, differential V (at least 0.8) | @SW_TT@ | @SW_SS@ | @SW_FF@ | V |
+| Demodulation efficiency of the front end (at least 0.55, budget 0.75) | 0.671 | 0.571 | 0.788 | F |
+| Duty error added by dmdrv, ps (at most 15) | 6.9 | 4.3 | 6.6 | F |
+| Sample pair spacing error beyond the clock's own, ns (at most 0.1) | 0.072 | 0.056 | 0.058 | F |
+| Smallest non-overlap gap between phases, ns (at least 5) | 24.9 | 24.9 | 25.0 | F |
+| Delay D at codes 0, 8 and 15, ns (at most 45 at code 15) | 1.1, 4.3, 7.0 | 1.8, 4.3, 6.3 | 0.9, 3.2, 5.2 | F |
+| Transfers of a 3-transfer frame at codes 0, 8 and 15 (exactly 3) | 3, 3, 3 | 3, 3, 3 | 3, 3, 3 | F |
+| Differential droop over a 10 us hold, mV (at most 2), extracted ota | | | 1.61 | F |
+| Common-mode drift over a 10 us hold, mV (at most 10), extracted ota | | | 0.84 | F |
 
 The drawn cells, each signed off by its own configuration (signoff/ota.toml, intsw.toml and
 intcap.toml) in run F, with zero DRC errors in the kit's KLayout deck and Magic's full rules and an
@@ -48,7 +78,9 @@ LVS match:
 
 | Cell | Area, um2 | Row on the block alone (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-@CELL_ROWS@
+| ota | 5065 | differential phase margin, degrees (at least 60) | @OTA_TT@ | @OTA_SS@ | @OTA_FF@ |
+| intsw | 2536 | worst on-resistance of a closed switch, kOhm (at most 5.7) | @SW_R_TT@ | @SW_R_SS@ | @SW_R_FF@ |
+| intcap | 18313 | error of (Cs_a + Cs_b)/Cf against 4/6, % (at most 1) | @CAP_TT@ | @CAP_SS@ | @CAP_FF@ |
 
 The OTA's bench biases it from a fixture of the bias block's vbp, vbpc and vbnc branches fed with
 their tt currents at every corner, because the bias block is not drawn; the OTA with its real bias
