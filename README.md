@@ -31,21 +31,24 @@ runs:
 
 - F: `.ci/run` on a clean clone of commit 514a7c8 with an empty HOME, in which the channel
   simulated all three drawn cells extracted. `signoff run` on the channel's configuration took
-  @F_TIME@; it ran every bench, and two rows failed that are not in signoff/pending: wake-up at tt
+  88 minutes of wall time (5287 s) and ended SIGNOFF FAIL; it ran every bench, and two rows failed
+  that are not in signoff/pending: wake-up at tt
   and ff_hot (13.39 and 13.99 us), because the output common mode followed the differential output
   with the extracted ota, and bias start-up at tt, which ran out of time because a merge had
   dropped the bench's `uic` (doc/failures/bias-start-operating-point.md). Both are mended in the
   commits after it: the channel simulates the ota's schematic again (its extracted netlist stands
-  in signoff/pending), and `uic` is back. No whole CI run of those commits exists yet.
+  in signoff/pending), and `uic` is back. The script stopped at that verdict, so the drawn cells'
+  own configurations and `make test` did not run in F; they ran separately (below). No whole CI run
+  of the mended commits exists yet.
 - V: `signoff sim` of wake, swing and bias_start at the three corners on the mended commit
-  (@V_COMMIT@), extracted intsw and intcap, schematic ota.
+  (5c09d31), extracted intsw and intcap, schematic ota.
 
 A figure that misses its limit stands in signoff/pending with its reason.
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
 | DC rejection, dB (at least 40) | 54.1 | 38.8, missed | 54.7 | F |
-| DC rejection under mismatch, worst seed at tt, dB (at least 30) | @SEEDS@ | | | F |
+| DC rejection under mismatch, worst seed at tt, dB (at least 30) | 42.2 (seeds 1 to 6: 53.2, 46.6, 61.3, 57.0, 42.2, 46.8) | | | F |
 | Demodulation gain, kV/A (within 35% of tt) | 282 | 251 (ratio 0.89) | 293 (ratio 1.04) | F |
 | Active current on VDDA and VDDD, uA (at most 350 at tt) | 185 (about 205 with seq and phasectl, see below) | 131 | 257 | F |
 | Power-down current on VDDA, nA (at most 500 at ff_hot) | | | 6.7 | F |
@@ -62,7 +65,7 @@ Rows of the project's own:
 |---|---|---|---|---|
 | Dark offset, mV (within 80) | 54.3 | 56.2 | 39.5 | F |
 | Output at the end of the modulated frame, mV (at most 660) | 336 | 307 | 332 | F |
-| Linear range of the integrator, differential V (at least 0.8) | @SW_TT@ | @SW_SS@ | @SW_FF@ | V |
+| Linear range of the integrator, differential V (at least 0.8) | 1.19 | 1.02 | 0.785, missed | V |
 | Demodulation efficiency of the front end (at least 0.55, budget 0.75) | 0.671 | 0.571 | 0.788 | F |
 | Duty error added by dmdrv, ps (at most 15) | 6.9 | 4.3 | 6.6 | F |
 | Sample pair spacing error beyond the clock's own, ns (at most 0.1) | 0.072 | 0.056 | 0.058 | F |
@@ -73,14 +76,15 @@ Rows of the project's own:
 | Common-mode drift over a 10 us hold, mV (at most 10), extracted ota | | | 0.84 | F |
 
 The drawn cells, each signed off by its own configuration (signoff/ota.toml, intsw.toml and
-intcap.toml) in run F, with zero DRC errors in the kit's KLayout deck and Magic's full rules and an
-LVS match:
+intcap.toml; `signoff run` of each on commit f70fa7d ended SIGNOFF PASS), with zero DRC errors in
+the kit's KLayout deck and Magic's full rules and an LVS match; the figures are from their
+extracted netlists:
 
 | Cell | Area, um2 | Row on the block alone (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ota | 5065 | differential phase margin, degrees (at least 60) | @OTA_TT@ | @OTA_SS@ | @OTA_FF@ |
-| intsw | 2536 | worst on-resistance of a closed switch, kOhm (at most 5.7) | @SW_R_TT@ | @SW_R_SS@ | @SW_R_FF@ |
-| intcap | 18313 | error of (Cs_a + Cs_b)/Cf against 4/6, % (at most 1) | @CAP_TT@ | @CAP_SS@ | @CAP_FF@ |
+| ota | 5065 | differential phase margin, degrees (at least 60) | 71.5 | 71.0 | 72.3 |
+| intsw | 2536 | worst on-resistance of a closed switch, kOhm (at most 5.7) | 1.71 | 4.76 | 1.21 |
+| intcap | 18313 | error of (Cs_a + Cs_b)/Cf against 4/6, % (at most 1) | 0.0030 | 0.0026 | 0.0033 |
 
 The OTA's bench biases it from a fixture of the bias block's vbp, vbpc and vbnc branches fed with
 their tt currents at every corner, because the bias block is not drawn; the OTA with its real bias
@@ -145,8 +149,8 @@ every process corner and temperature tried, so that case stands in signoff/pendi
 | Run-cost budget | Measured | Run |
 |---|---|---|
 | Logic in a channel bench, at most 500 transistors | 496 (phasegen 484, buffers on en and ready 12) | `make logic-count` |
-| One chan run at tt on one thread, at most 30 CPU minutes | 42 CPU minutes and 184 thousand time points, with 6 to 12 other runs on the machine, not met | chan at tt on commit df4dce6 |
-| `.ci/run` on 8 cores, within 60 minutes | 76 minutes of wall time, not met (the chan runs of CI took about 35 minutes each, eight at once, then a ninth) | E |
+| One chan run at tt on one thread, at most 30 CPU minutes | about 45 CPU minutes and 187 thousand time points with the drawn core, eight runs at once, not met | F |
+| `.ci/run` on 8 cores, within 60 minutes | 88 minutes for the channel's `signoff run` alone, not met (eight chan runs at once for about 45 minutes, then the ninth beside wake, hold and phases) | F |
 
 ## Using it
 
