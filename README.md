@@ -52,7 +52,7 @@ A figure that misses its limit stands in signoff/pending with its reason.
 | Demodulation gain, kV/A (within 35% of tt) | 282 | 251 (ratio 0.89) | 293 (ratio 1.04) | F |
 | Active current on VDDA and VDDD, uA (at most 350 at tt) | 185 (about 205 with seq and phasectl, see below) | 131 | 257 | F |
 | Power-down current on VDDA, nA (at most 500 at ff_hot) | | | 6.7 | F |
-| Wake-up, ns (at most 1500; stretch 700) | @WAKE_TT@ | @WAKE_SS@ | @WAKE_FF@ | V |
+| Wake-up, ns (at most 1500; stretch 700) | 597 (stretch met) | 1186 (stretch missed) | 659 (stretch met) | V |
 | OTA phase margin, degrees (at least 60), extracted ota | 71.5 | 72.2 | 71.3 | F |
 | Common-mode loop phase margin, degrees (at least 45), extracted ota | 87.2 | 79.7 | 88.6 | F |
 | Bias start-up, ns (at most 1500) | 264 | 310 | 235 | V |
