@@ -43,6 +43,10 @@ runs:
 - V: `signoff sim` of wake, swing and bias_start at the three corners on the mended commit
   (5c09d31), extracted intsw and intcap, schematic ota.
 
+Rows marked F were made with all three cells extracted, the ota included. The chan, hold and
+ota_ac benches are not rerun with the ota's schematic, which the mended commits simulate in the
+channel.
+
 A figure that misses its limit stands in signoff/pending with its reason.
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
@@ -76,7 +80,8 @@ Rows of the project's own:
 | Common-mode drift over a 10 us hold, mV (at most 10), extracted ota | | | 0.84 | F |
 
 The drawn cells, each signed off by its own configuration (signoff/ota.toml, intsw.toml and
-intcap.toml; `signoff run` of each on commit f70fa7d ended SIGNOFF PASS), with zero DRC errors in
+intcap.toml; `signoff run` of each ended SIGNOFF PASS on commit f70fa7d, whose figures these are,
+and again on commit 55560a4), with zero DRC errors in
 the kit's KLayout deck and Magic's full rules and an LVS match; the figures are from their
 extracted netlists:
 
