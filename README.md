@@ -51,7 +51,7 @@ A figure that misses its limit stands in signoff/pending with its reason.
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| DC rejection, dB (at least 40) | 54.1 | 38.8, missed | 54.7 | F |
+| DC rejection, dB (at least 40) | 54.1 | 38.8, missed (38.7 with the ota's schematic, `signoff sim` on 5c09d31) | 54.7 | F |
 | DC rejection under mismatch, worst seed at tt, dB (at least 30) | 42.2 (seeds 1 to 6: 53.2, 46.6, 61.3, 57.0, 42.2, 46.8) | | | F |
 | Demodulation gain, kV/A (within 35% of tt) | 282 | 251 (ratio 0.89) | 293 (ratio 1.04) | F |
 | Active current on VDDA and VDDD, uA (at most 350 at tt) | 185 (about 205 with seq and phasectl, see below) | 131 | 257 | F |
