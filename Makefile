@@ -97,8 +97,6 @@ test: all python-packages test-logic control-cosim
 
 # sequencer and phase generator
 PDK_ROOT ?= /opt/pdk
-KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-LOGIC_FLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -DUSE_POWER_PINS
 
 .PHONY: phasegen control test-logic control-cosim
 
@@ -117,13 +115,9 @@ build/control.vvp: $(CONTROL_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(CONTROL_RTL)
 
-build/logic/tb_logic.vvp: tests/logic/tb_logic.sv $(CONTROL_RTL) rtl/phasegen.sv
-	@mkdir -p $(@D)
-	iverilog $(LOGIC_FLAGS) -o $@ $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(CONTROL_RTL) rtl/phasegen.sv $<
-
-# the log must end with both counts at zero; a crash leaves them out and fails too
-test-logic: build/logic/tb_logic.vvp
-	vvp -n $< > build/logic/tb_logic.log; status=$$?; cat build/logic/tb_logic.log; exit $$status
+# the seq bench; the log must end with both counts at zero, and a crash leaves them out and fails too
+test-logic: $(CONTROL_RTL) rtl/phasegen.sv tests/logic/tb_logic.sv benches/seq.sh
+	SIGNOFF_DIR=build/logic bash benches/seq.sh
 	@grep -qx 'failures = 0' build/logic/tb_logic.log
 	@grep -qx 'unknown_outputs = 0' build/logic/tb_logic.log
 
