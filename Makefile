@@ -142,6 +142,12 @@ build/light/hold.inc: scripts/light.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< --out $@ --seed 3 --stop 25u --segment 0:25u:mod
 
+# the logic through the kit's stock flow (ORFS), timed at the slow and fast corners; the folder of
+# the same name holds its files, so the target is phony
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # drawn core: each cell's own Magic script writes its GDS; the pictures come from KLayout
 DRAWN := intsw intcap ota
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

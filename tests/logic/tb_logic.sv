@@ -138,6 +138,20 @@ module tb_logic;
         phi1d_falls++;
     end
 
+    // arm is never released on a clock edge that the pulser passes, which the flow's constraints
+    // (flow/logic.sdc) take as given
+    int arm_releases = 0;
+    always @(clk) begin
+        logic arm_before, pulse;
+        arm_before = arm;
+        pulse = clk ? rise_en : fall_en;
+        #1;
+        if (checking && en && !arm_before && arm) begin
+            arm_releases++;
+            if (pulse) fail("arm released on a clock edge that passes a pulse");
+        end
+    end
+
     // frame counts from each rt; a frame closes with ready, or is cut by a start, sleep or reset
     logic in_frame = 1'b0, frame_ended = 1'b0;
     int rt_pulses = 0, phi2_pulses = 0, phi1_pulses = 0, phi1e_pulses = 0, phi1d_pulses = 0, phi1de_pulses = 0;
@@ -409,6 +423,8 @@ module tb_logic;
         if (en !== 1'b1 || start_d !== 1'b0) fail("reset in a frame: no wake-up into idle");
         frame(64, 4'd15, "frame after reset");
 
+        if (arm_releases == 0) fail("arm was never released");
+        $display("arm releases: %0d, each on a clock edge that passes no pulse", arm_releases);
         summary();
         $finish;
     end

@@ -1,0 +1,7 @@
+# timing repair once the tree and the pair clocks exist
+set ::clock_tree_built 1
+read_sdc $::env(LOGIC_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
