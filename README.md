@@ -157,10 +157,48 @@ every process corner and temperature tried, so that case stands in signoff/pendi
 | One chan run at tt on one thread, at most 30 CPU minutes | about 45 CPU minutes and 187 thousand time points with the drawn core, eight runs at once, not met | F |
 | `.ci/run` on 8 cores, within 60 minutes | 88 minutes for the channel's `signoff run` alone, not met (eight chan runs at once for about 45 minutes, then the ninth beside wake, hold and phases) | F |
 
+## Logic flow
+
+`make flow` (flow/run.sh) takes seq, phasectl and phasegen through the kit's stock OpenROAD flow
+(ORFS, platform sky130hd) as one block, logic_top, and times the routed block with the parasitics
+that OpenRCX extracts from it. Timing is run at the slow (ss, -40 C, 1.60 V) and the fast (ff,
+100 C, 1.95 V) Liberty corner, one corner a session, with a 5% derate early and late, and with the
+delay code held at 0 and at 15 by case analysis. The script prints the worst setup and hold slack
+of the four cases and the violations left after detailed routing, which signoff judges as the
+flow rows.
+
+phasegen enters the flow as a netlist of its own cells without supply pins, which
+scripts/flow_netlist.py writes from rtl/phasegen.sv, and its 40 cells and the nets that they drive
+are dont_touch from the floorplan on. After the flow every pin of phasegen in the routed block is
+compared with that netlist, and the run fails if a cell was resized, removed or added or one of
+its nets was split. The flow adds two buffers outside phasegen. One drives the pulser's clock
+buffer and inverter, so that both clock edges leave one net of the tree. The other drives the
+pulser's en pin, because the resizer stops on a net that mixes dont_touch pins with other loads.
+
+The pair flops are clocked by two generated clocks on dclk, pair_rise and pair_fall, which follow
+the rising and the falling clock edge through the pulser, the delay line and the tap multiplexer.
+Their reset, arm, is released half a period before the first pulse of a pair and never on an
+edge that the pulser passes, so its removal check counts from the pulse of one period earlier. The
+Icarus test (`make test-logic`) checks that property on every release. The inputs are timed as if
+launched from clk's rising edge within 10 ns, and the phases carry no output delay, because their
+edges are judged by the phases bench in transistor simulation.
+
+| Figure (limit) | Value | Where |
+|---|---|---|
+| Worst setup slack, ns (at least 0) | 12.49 | slow corner, codes 0 and 15 alike, recovery of the pulser's falling-edge flop from the sleep pin through en, half a period |
+| Worst hold slack, ns (at least 0) | 0.156 | fast corner, codes 0 and 15 alike, the sleep pin into seq's flops |
+| Violations after detailed routing (at most 0) | 0 | |
+| Cells | 376, of which 105 are taps, 3142 um2 in a die of 8975 um2 | |
+| Run time | 2.6 minutes of wall time, 3.5 CPU minutes on two threads | |
+
+These figures come from the routed layout with extracted parasitics, in
+`signoff sim signoff/hark_lockin.toml flow --corner tt` on commit 406d43d.
+
 ## Using it
 
 The project needs the tools of this machine: ngspice with XSPICE and its Icarus co-simulation,
-Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout, Python 3 with numpy, the sky130A kit under
+Icarus Verilog, xschem, Yosys, OpenROAD with its flow scripts (ORFS) under `FLOW_HOME`, Magic, Netgen,
+KLayout, Python 3 with numpy, the sky130A kit under
 `PDK_ROOT`, and
 `signoff`, the sign-off command that judges every figure against the specification. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -186,6 +224,7 @@ signoff/pending, runs `make test` and prints its own wall and CPU time.
 | `make crossed` | the blocks' short benches at six corners beside the locked three, in runs/ |
 | `make logic-count` | transistors of logic in a channel bench, from the built netlists |
 | `make test-logic`, `make control-cosim` | the two logic tests alone |
+| `make flow` | the logic through the stock flow, prints the worst setup and hold slack and the route violations |
 
 ## Repository
 
@@ -195,6 +234,7 @@ signoff/pending, runs `make test` and prints its own wall and CPU time.
 | layout/ | Magic scripts of the drawn ota, intsw and intcap, and the picture script |
 | spice/ | levels above the leaves: integrator, hark_lockin, the control's co-simulation wrapper |
 | rtl/ | seq, phasectl and their co-simulation top (RTL), phasegen (structural, kit cells) |
+| flow/ | the logic's top for the stock flow, its design settings, constraints and hooks, the run script and the timing script |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | measurements, the light source, the cell netlister, the logic count |
 | tests/ | pytest tests, the Icarus test and the co-simulation test, cases, planted faults |
