@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 # what the channel benches simulate, for the headers of recorded runs
 NETLISTS := ota, intsw and intcap extracted, the other blocks from their schematics
 
-.PHONY: all netlists rtl light typ wake logic-count phase-sweep clock-limits chan-fine python-packages test clean
+.PHONY: all netlists rtl light typ wake model logic-count phase-sweep clock-limits chan-fine python-packages test clean
 
 all: netlists rtl light layout
 
@@ -49,6 +49,17 @@ typ: all
 wake: all
 	signoff sim $(CONFIG) wake --corner tt | tee build/wake.log
 	@grep -o 'wake_ns=[^,]*\|first_gain_vpa=[^,]*' build/wake.log
+
+# the model at tt from its block simulations (the model bench), then FRAMES frames of it, each with
+# its own draw of mismatch and noise from a fixed seed; a missed row of the bench does not stop the
+# frames, and a failed block simulation leaves no parameters file
+FRAMES ?= 750
+MODEL_SEED ?= 1
+model: all python-packages
+	signoff sim $(CONFIG) model --corner tt --out build/model > build/model.log 2>&1 || true
+	@test -s build/model/spec/model/tt/model_params.json || { tail -20 build/model.log; exit 1; }
+	@grep '^model tt: ' build/model.log
+	$(PYTHON) scripts/model.py build/model/spec/model/tt/model_params.json --frames $(FRAMES) --seed $(MODEL_SEED)
 
 # transistors of logic in a channel bench, from the built netlists
 logic-count: rtl

@@ -1,0 +1,9 @@
+* mismatch coefficients for the model's tests, typed in from the sky130A kit's
+* libs.tech/combined/continuous/models_global.spice
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ;  Nmos LowVt VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 ;  Pmos VT
++ sw_mm_cmim = 4.700e-03 ;  MIM capacitor Ca CBCM data
++ sw_mm_sky130_fd_pr__res_high_po = 2.060e-02 ;  300 Ohm-sq Poly resistor
+.param sw_corner = {1.5e-07+corner_factor*0.0}
