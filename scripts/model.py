@@ -355,7 +355,7 @@ class Channel:
         return frame_output(samples, gains, step, leak)
 
     def figures(self):
-        dark, unmod, mod = (self.output(kind) for kind in ("dark", "unmod", "mod"))
+        dark, mod = self.output("dark"), self.output("mod")
         terms, shares, settled, _ = self.terms()
         noise = self.noise()
         result = {
@@ -363,7 +363,6 @@ class Channel:
             "noise_uv": 1e6 * math.sqrt(sum(noise.values())),
             "offset_mv": 1e3 * dark,
             "offset_sigma_mv": 1e3 * self.offset_sigma(),
-            "unmod_residue_mv": 1e3 * (unmod - dark),
             "shot_noise_uv": 1e6 * math.sqrt(self.shot_noise()),
             "volt_gain": self.volt_gain(),
             "transfer_gain": terms[0] + terms[1],

@@ -42,6 +42,9 @@ runs:
   of the mended commits exists yet.
 - V: `signoff sim` of wake, swing and bias_start at the three corners on the mended commit
   (5c09d31), extracted intsw and intcap, schematic ota.
+- M: `signoff sim` of the model bench at the three corners on commit e011131, with ota, intsw and
+  intcap extracted and the other blocks from their schematics. These figures come from the model
+  (below).
 
 Rows marked F were made with all three cells extracted, the ota included. The chan, hold and
 ota_ac benches are not rerun with the ota's schematic, which the mended commits simulate in the
@@ -61,7 +64,8 @@ A figure that misses its limit stands in signoff/pending with its reason.
 | Common-mode loop phase margin, degrees (at least 45), extracted ota | 87.2 | 79.7 | 88.6 | F |
 | Bias start-up, ns (at most 1500) | 264 | 310 | 235 | V |
 | DC rejection after extraction, stretch, dB (50) | 54.1, met | 38.8, missed | 54.7, met | F |
-| Noise and the model's gain | not built | | | |
+| Noise per frame at the low-pass outputs, model, estimated from .noise, uV (at most 40) | 317, missed | 188, missed | 357, missed | M |
+| Model's demodulation gain, kV/A (within 5% of the chan bench's) | 279 (1.0% under F) | 242 (3.7% under F) | 286 (2.3% under F) | M |
 
 Rows of the project's own:
 
@@ -157,6 +161,91 @@ every process corner and temperature tried, so that case stands in signoff/pendi
 | One chan run at tt on one thread, at most 30 CPU minutes | about 45 CPU minutes and 187 thousand time points with the drawn core, eight runs at once, not met | F |
 | `.ci/run` on 8 cores, within 60 minutes | 88 minutes for the channel's `signoff run` alone, not met (eight chan runs at once for about 45 minutes, then the ninth beside wake, hold and phases) | F |
 
+## Model
+
+The model (scripts/model.py) follows the signal from the photodiode to the integrator's output. Its
+parameters come from the model bench (scripts/model_bench.py), which simulates three short decks at
+the corner that signoff sets and gathers their figures into model_params.json:
+
+| Deck | What it simulates | What the model takes from it |
+|---|---|---|
+| benches/model_frontend.sp | bias, dmdrv, demod and lpf with the kit photodiode, the integrator running on pulse-source phases; .op, .ac and .noise at 1 uA of steady light with the clock held, then 7.2 us of dark, steady and modulated light | the current that the steering pulls from each tap over a clock period in each light, the tap resistance and capacitance, the input time constant, the steered current noise at the clock's odd harmonics and the tap resistors' noise |
+| benches/model_integrator.sp | the capacitor array alone at 1 MHz; the ota with intsw and intcap held in the transfer phase; intsw and intcap held in the sampling phase at the taps' working level | Cs_a, Cs_b and Cf of each side, the capacitance on the OTA's inputs, the OTA's DC gain and the transfer loop's crossover, the OTA's thermal and flicker noise at its inputs, each device's gm for its mismatch, and the time constant through which each sampling capacitor follows the taps |
+| benches/model_transfer.sp | the integrator on the lpf with ideal tap currents, eight transfers from reset, with equal taps and with 1 uA between them | the output step of a transfer with equal taps (charge injection and the array's asymmetry), and a check of the model's own step |
+
+The model runs each tap through the frame as its resistor and capacitance carrying the steered
+current, with both sampling capacitors connected through their switches from the start of a
+transfer to their samples. The capacitors return from phi2 with their left plates shorted in pairs,
+so they take their share of the tap difference at every transfer. Each held difference is
+transferred with the finite gain of the OTA and the parasitic capacitance of its inputs, loses the
+charge left at the end of phi2, and leaks with the OTA's finite gain over the frame. Transfers
+alternate between the rising and the falling clock edge as the phase generator orders them. The
+sampling delay is that of delay code 8 as the phases bench measured it in run F (4.3, 4.3 and 3.2 ns
+at tt, ss_cold and ff_hot). The pair is assumed to connect 1 ns after its clock edge. The front
+end is simulated with the integrator running, because its kickback through the bias block moved
+the steered signal current by 6.7% at ss_cold in a trial against the integrator held in reset.
+
+Noise is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The steered current's noise at the odd harmonics of the clock is
+folded to baseband with the weights of a square wave, carried through the taps' impedance and
+sampled at the frame's sampling instants. The OTA's noise at its inputs is sampled at the end of
+each phi2, with its flicker noise integrated from 1 Hz. Sampling and transfer each leave kT/C on
+both sides of every sampling capacitor. Every term is referred to a steady tap difference.
+Photon shot noise of the light is printed beside the row and left out of it.
+
+Mismatch is drawn from the kit's coefficients and the drawn sizes: each unit of the capacitor
+array, the tap resistors and capacitors, and the threshold of the OTA's input pair, folding
+sources and output sinks, weighted by their gm. The switches' mismatch is not modelled.
+
+| Figure (run M) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Demodulation gain, kV/A | 279.1 | 241.8 | 286.2 |
+| chan bench's gain in run F, kV/A | 282 | 251 | 293 |
+| Error against run F, % | -1.0 | -3.7 | -2.3 |
+| Dark offset of a frame, mV | 57.1 | 67.3 | 52.8 |
+| chan bench's dark offset in run F, mV | 54.3 | 56.2 | 39.5 |
+| Sigma of the dark offset from mismatch, mV | 34.4 | 34.5 | 36.0 |
+| Noise per frame, uV rms | 317 | 188 | 357 |
+| of which bias lines, uV | 317 | 187 | 356 |
+| of which kT/C, uV | 15.2 | 12.8 | 17.8 |
+| of which OTA thermal and flicker, uV | 8.8, 9.8 | 8.4, 10.4 | 9.8, 9.5 |
+| of which keep-alive sink and input device, uV | 7.6, 7.8 | 6.5, 7.6 | 8.2, 7.5 |
+| of which tap resistors, uV | 4.1 | 3.8 | 4.5 |
+| Noise without the bias lines, uV | 23.4 | 21.5 | 25.5 |
+| Photon shot noise at 1 uA, beside the row, uV | 1.21 | 1.19 | 1.15 |
+| Demodulation efficiency of the steered current | 0.622 | 0.508 | 0.727 |
+| Sampling capacitors' time constant through their switches, ns | 2.1 | 7.7 | 1.3 |
+| Model's step against the eight-transfer run, % | +1.3 | +0.5 | +0.3 |
+
+The noise row is missed at every corner by noise on the input device's gate. The bias block's vcg
+servo follows vref, and at tt vcg carries 239 nV/sqrt(Hz) at 20 MHz in .noise of the model's front
+end deck. Through the photodiode's capacitance that noise moves the input device's source, and the
+steering demodulates it like the light. The largest shares come from M27 and M25 at vref's
+divider, M40 of the servo and the M48 and M49 mirrors that feed them. In a probe of that deck at tt
+on commit e011131, outside the model bench, an ideal 5 pF capacitor from vref to ground cut the
+folded current noise from 109 to 28.5 pA/sqrt(Hz), and the rest came mostly from the servo's M40,
+M42 and M39. Without the bias lines the estimate is near the plan's 25 uV.
+
+The offset's sigma is larger than the plan's 25 mV, mostly from the OTA (0.68 mV sigma at its
+inputs at tt, which a frame multiplies by about 43). The model's gain runs 1.0 to 3.7% under the
+chan bench's in run F. A transistor-level trial at ss_cold on the cells of commit e011131, outside
+the model bench, ran the same front end with the integrator on pulse-source phases for 6.8 us (its
+right plates opening 0.5 ns before the model's sampling instants) and gave 259 kV/A from the
+output's steps, against the model's 242. The model's held tap differences came within about 1.5 mV of the
+transistors', in 20 to 30 mV of keep-alive ripple at the sampling instants. The ripple is about
+four times the signal there, so that residue sets the model's accuracy.
+
+`make model FRAMES=750` runs the model bench at tt, then 750 frames of the model, each drawn as its
+own chip with its own noise from seed 1. On commit e011131 it printed:
+
+| Figure (make model, 750 frames, tt) | Mean | Sigma | Estimate |
+|---|---|---|---|
+| Demodulation gain, kV/A | 279.1 | 0.45 | 279.1 |
+| Residual offset (dark frame's output), mV | 56.6 | 37.7 | 57.1 |
+| Noise, input-referred rms of the drawn frames, uV | | 328.6 | 317.4 |
+
+The model bench took 2.2 to 2.6 minutes of wall time a corner on this machine beside a CI run.
+
 ## Using it
 
 The project needs the tools of this machine: ngspice with XSPICE and its Icarus co-simulation,
@@ -177,6 +266,7 @@ signoff/pending, runs `make test` and prints its own wall and CPU time.
 | Target | What it runs |
 |---|---|
 | `make typ` | chan at tt, prints the demodulation gain and the DC rejection |
+| `make model FRAMES=750` | the model bench at tt, then that many frames of the model with mismatch and noise drawn (seed 1), prints gain, residual offset and noise |
 | `make wake` | wake at tt, prints the wake-up time and the first frame's gain |
 | `make phase-sweep` | chan at all 16 delay codes at tt, ss_cold and ff_hot, a table a corner in runs/phase_sweep_CORNER.csv; `make phase-sweep-CORNER` runs one corner |
 | `make layout` | the drawn ota, intsw and intcap, each from its Magic script in layout/ |
@@ -196,7 +286,7 @@ signoff/pending, runs `make test` and prints its own wall and CPU time.
 | spice/ | levels above the leaves: integrator, hark_lockin, the control's co-simulation wrapper |
 | rtl/ | seq, phasectl and their co-simulation top (RTL), phasegen (structural, kit cells) |
 | benches/ | ngspice decks, one a bench |
-| scripts/ | measurements, the light source, the cell netlister, the logic count |
+| scripts/ | measurements, the model and its bench, the light source, the cell netlister, the logic count |
 | tests/ | pytest tests, the Icarus test and the co-simulation test, cases, planted faults |
 | signoff/ | the channel's configuration, the drawn cells' own configurations (ota, intsw, intcap), the locked limits and the pending list |
 | probes/ | configurations for runs outside CI: the crossed corners and the convergence run |
