@@ -6,6 +6,7 @@ xsw VDDA VSS tap_a tap_b vcm inp inn vop von la_ap la_an la_bp la_bn ra_ap ra_an
 xcap VSS la_ap la_an la_bp la_bn ra_ap ra_an ra_bp ra_bn inp inn vop von intcap
 xota VDDA VSS inp inn vop von vcm vbn vbp vbnc vbpc en cm1 cm2 ota
 
-* The three cells are drawn and simulated from their extracted netlists, which carry their own
-* wiring. The short runs between the cells at this level are not drawn and carry no load here.
+* The three cells are drawn. intsw's and intcap's extracted netlists carry their own wiring; the
+* channel's configuration simulates the ota's schematic (signoff/pending). The short runs between
+* the cells at this level are not drawn and carry no load here.
 .ends

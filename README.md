@@ -23,71 +23,71 @@ timing path of sky130_fd_sc_hd cells places the sample pair with a 16-tap delay 
 
 ## Results
 
-ota, intsw and intcap are drawn (layout/, doc/layout/). The channel benches simulate the
-extracted netlists (capacitance only) of intsw and intcap and, for now, the ota's schematic; bias,
-demod, dmdrv and lpf are schematics with estimated wire loads. Delay code 8 and the clock's high
-time at 25.02 ns, the long end of its pin tolerance, hold throughout. The figures come from these
-runs:
+ota, intsw and intcap are drawn (layout/, doc/layout/). The channel's configuration simulates the
+extracted netlists (capacitance only) of intsw and intcap and the ota's schematic. With the ota's
+extracted netlist as well (run S) wake-up is met at every corner, but DC rejection falls to
+33.4 dB at tt, whose cause is not found, so the ota's extracted netlist stays out of the channel
+(signoff/pending, layout/ota-in-channel). The table gives run S, the drawn core whole. bias,
+demod, dmdrv and lpf are schematics with estimated wire loads. Delay code 8 and the clock's high time at 25.02 ns, the long end of its pin tolerance,
+hold throughout. The figures come from these runs:
 
-- F: `.ci/run` on a clean clone of commit 514a7c8 with an empty HOME, in which the channel
-  simulated all three drawn cells extracted. `signoff run` on the channel's configuration took
-  88 minutes of wall time (5287 s) and ended SIGNOFF FAIL; it ran every bench, and two rows failed
-  that are not in signoff/pending: wake-up at tt
-  and ff_hot (13.39 and 13.99 us), because the output common mode followed the differential output
-  with the extracted ota, and bias start-up at tt, which ran out of time because a merge had
-  dropped the bench's `uic` (doc/failures/bias-start-operating-point.md). Both are mended in the
-  commits after it: the channel simulates the ota's schematic again (its extracted netlist stands
-  in signoff/pending), and `uic` is back. The script stopped at that verdict, so the drawn cells'
-  own configurations and `make test` did not run in F; they ran separately (below). No whole CI run
-  of the mended commits exists yet.
-- V: `signoff sim` of wake, swing and bias_start at the three corners on the mended commit
-  (5c09d31), extracted intsw and intcap, schematic ota.
-- M: `signoff sim` of the model bench at the three corners on commit e011131, with ota, intsw and
-  intcap extracted and the other blocks from their schematics. These figures come from the model
-  (below).
+- S: `signoff sim signoff/hark_lockin.toml` of chan, hold, ota_ac, sleep and model at tt, ss_cold
+  and ff_hot on commit 1e5c99d, all three drawn cells extracted. The last chan figures with the
+  ota's schematic are 38.7 dB at ss_cold (commit 5c09d31) and 55.5 dB at tt (commit b77f65e,
+  runs/phase_sweep_tt.csv, all schematics); tt and ff_hot on the final configuration are not run.
+- W: `signoff sim` of wake and swing at the three corners on commit 6aa10dd, the same circuits.
+- F: `.ci/run` on a clean clone of commit 514a7c8, all three drawn cells extracted, with the ota's
+  earlier layout, whose ctl track ran beside cm2b (doc/failures/ota-extracted-common-mode.md).
+  Its mismatch seeds are the latest; its front-end, dmdrv, phases and active-current figures come
+  from blocks that have not changed since.
+- V: `signoff sim` of bias_start at the three corners on commit 5c09d31 (the bias block has not
+  changed since).
+- L: `signoff sim` of the seq bench on commit a497b01 and of the flow bench on commit 406d43d.
 
-Rows marked F were made with all three cells extracted, the ota included. The chan, hold and
-ota_ac benches are not rerun with the ota's schematic, which the mended commits simulate in the
-channel.
+No whole CI run of the final commit exists. A `.ci/run` of commit 7f6b41e was stopped when its
+eight first chan runs, sharing the machine with other runs, ran past their
+60-minute time-out; the time-out is now 90 minutes.
 
 A figure that misses its limit stands in signoff/pending with its reason.
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| DC rejection, dB (at least 40) | 54.1 | 38.8, missed (38.7 with the ota's schematic, `signoff sim` on 5c09d31) | 54.7 | F |
+| DC rejection, dB (at least 40) | 33.4, missed | 37.0, missed | 43.0 | S |
 | DC rejection under mismatch, worst seed at tt, dB (at least 30) | 42.2 (seeds 1 to 6: 53.2, 46.6, 61.3, 57.0, 42.2, 46.8) | | | F |
-| Demodulation gain, kV/A (within 35% of tt) | 282 | 251 (ratio 0.89) | 293 (ratio 1.04) | F |
-| Active current on VDDA and VDDD, uA (at most 350 at tt) | 185 (about 205 with seq and phasectl, see below) | 131 | 257 | F |
-| Power-down current on VDDA, nA (at most 500 at ff_hot) | | | 6.7 | F |
-| Wake-up, ns (at most 1500; stretch 700) | 597 (stretch met) | 1186 (stretch missed) | 659 (stretch met) | V |
-| OTA phase margin, degrees (at least 60), extracted ota | 71.5 | 72.2 | 71.3 | F |
-| Common-mode loop phase margin, degrees (at least 45), extracted ota | 87.2 | 79.7 | 88.6 | F |
+| Demodulation gain, kV/A (within 35% of tt) | 289 | 250 (ratio 0.86) | 289 (ratio 1.00) | S |
+| Active current on VDDA and VDDD, uA (at most 350 at tt) | 185 (about 20 more with seq and phasectl, see below) | 131 | 257 | S |
+| Power-down current on VDDA, nA (at most 500 at ff_hot) | | | 6.9 | S |
+| Wake-up, ns (at most 1500; stretch 700) | 745 (stretch missed) | 1164 (stretch missed) | 760 (stretch missed) | W |
+| OTA phase margin, degrees (at least 60) | 71.5 | 72.2 | 71.3 | S |
+| Common-mode loop phase margin, degrees (at least 45) | 87.2 | 79.7 | 88.6 | S |
 | Bias start-up, ns (at most 1500) | 264 | 310 | 235 | V |
-| DC rejection after extraction, stretch, dB (50) | 54.1, met | 38.8, missed | 54.7, met | F |
-| Noise per frame at the low-pass outputs, model, estimated from .noise, uV (at most 40) | 317, missed | 188, missed | 357, missed | M |
-| Model's demodulation gain, kV/A (within 5% of the chan bench's) | 279 (1.0% under F) | 242 (3.7% under F) | 286 (2.3% under F) | M |
+| Noise per frame at the low-pass outputs, uV rms (at most 40), model | 317, missed | 188, missed | 357, missed | S |
+| Model's gain against chan's, % (at most 5) | 3.6 | 3.1 | 1.1 | S |
+| Failures and unknown outputs of the seq bench (0 and 0) | 0 and 0 | | | L |
+| Worst setup and hold slack at the slow and fast corners, ns (at least 0), route violations (0) | 12.49, 0.156 and 0 | | | L |
+| DC rejection after extraction, stretch, dB (50) | 33.4, missed | 37.0, missed | 43.0, missed | S |
 
 Rows of the project's own:
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Dark offset, mV (within 80) | 54.3 | 56.2 | 39.5 | F |
-| Output at the end of the modulated frame, mV (at most 660) | 336 | 307 | 332 | F |
-| Linear range of the integrator, differential V (at least 0.8) | 1.19 | 1.02 | 0.785, missed | V |
+| Dark offset, mV (within 80) | 51.1 | 59.7 | 41.0 | S |
+| Output at the end of the modulated frame, mV (at most 660) | 341 | 309 | 330 | S |
+| Linear range of the integrator, differential V (at least 0.8) | 1.29 | 0.837 | 1.04 | W |
 | Demodulation efficiency of the front end (at least 0.55, budget 0.75) | 0.671 | 0.571 | 0.788 | F |
 | Duty error added by dmdrv, ps (at most 15) | 6.9 | 4.3 | 6.6 | F |
 | Sample pair spacing error beyond the clock's own, ns (at most 0.1) | 0.072 | 0.056 | 0.058 | F |
 | Smallest non-overlap gap between phases, ns (at least 5) | 24.9 | 24.9 | 25.0 | F |
 | Delay D at codes 0, 8 and 15, ns (at most 45 at code 15) | 1.1, 4.3, 7.0 | 1.8, 4.3, 6.3 | 0.9, 3.2, 5.2 | F |
 | Transfers of a 3-transfer frame at codes 0, 8 and 15 (exactly 3) | 3, 3, 3 | 3, 3, 3 | 3, 3, 3 | F |
-| Differential droop over a 10 us hold, mV (at most 2), extracted ota | | | 1.61 | F |
-| Common-mode drift over a 10 us hold, mV (at most 10), extracted ota | | | 0.84 | F |
+| Differential droop over a 10 us hold, mV (at most 2) | 0.55 | 1.70 | 0.91 | S |
+| Common-mode drift over a 10 us hold, mV (at most 10) | 0.79 | 0.44 | 0.54 | S |
 
 The drawn cells, each signed off by its own configuration (signoff/ota.toml, intsw.toml and
-intcap.toml; `signoff run` of each ended SIGNOFF PASS on commit f70fa7d, whose figures these are,
-and again on commit 55560a4), with zero DRC errors in
-the kit's KLayout deck and Magic's full rules and an LVS match; the figures are from their
-extracted netlists:
+intcap.toml), with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS
+match. `signoff run` of signoff/ota.toml ended SIGNOFF PASS on commit 6aa10dd, whose ota figures
+these are; intsw and intcap are unchanged since their SIGNOFF PASS on commits f70fa7d and 55560a4.
+The figures are from their extracted netlists:
 
 | Cell | Area, um2 | Row on the block alone (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -98,14 +98,22 @@ extracted netlists:
 The OTA's bench biases it from a fixture of the bias block's vbp, vbpc and vbnc branches fed with
 their tt currents at every corner, because the bias block is not drawn; the OTA with its real bias
 at every corner is the channel configuration's ota_ac row. The input pair sits in an isolated
-p-well (deep n-well) with its bulk on the tail, as in the schematic. The array's layout fault (one
-column of Cs_a drawn on Cs_b's plates) is caught by LVS, and the channel's circuit fault (a
-narrower g2 output NMOS in dmdrv) by the duty-error row.
+p-well (deep n-well) with its bulk on the tail, as in the schematic. In the common-mode section
+ctl runs between vref and VSS, away from the tracks of the inverted phases, whose coupling into ctl
+made the output common mode ripple by 13 to 19 mV with the first layout
+(doc/failures/ota-extracted-common-mode.md).
+
+Four faults are planted, each a patch in tests/faults/ whose first lines say that it is a
+deliberate test bug. The array's layout fault (one column of Cs_a drawn on Cs_b's plates) is caught
+by LVS, the circuit fault (a narrower g2 output NMOS in dmdrv) by the duty-error row, and the logic
+fault (the frame control counting one transfer too many) by the seq bench, which read 18 failures
+with it (`signoff run signoff/hark_lockin.toml --only faults` on the content of commit a497b01; its
+clean baseline was stopped unfinished). The model fault is not planted, because the noise row, the
+model's one binding row, is missed on the clean design (signoff/pending).
 
 seq and phasectl run in Icarus, so their current is not in the active-current figure. From the
 kit's Liberty (tt, 1.8 V) each of their 40 flops draws about 0.5 uA at a 20 MHz clock, about
 20 uA with their logic, an estimate and not a simulation.
-
 The clock's high time reaches the dark offset through the keep-alive current. At tt and code 8
 the dark offset was 24.5 mV at 24.98 ns and 61.3 mV at 25.02 ns (0.92 mV a picosecond), and the
 unmodulated frame's residue 1.33 and 2.46 mV, which gave 46.5 and 41.1 dB. These come from
@@ -146,20 +154,24 @@ own switching spikes are not read as its level, within 10 mV.
 
 Beside the three locked corners, `make crossed` ran the blocks' short benches (ota_ac, bias_start,
 frontend, dmdrv_duty, sleep, drv_sleep) at ff 105 C 1.62 V, ss -40 C 1.98 V, ss -40 C with low
-passives, ff 105 C with high passives, sf -40 C 1.62 V and fs 105 C 1.62 V (runs/crossed_corners.txt,
-commit ab9ff1d, schematic, before the core was drawn; a rerun on the drawn core was stopped
-unfinished). Every row held there: OTA phase margin 73.6 to 74.7 degrees,
-common-mode margin 83.1 to 92.0, bias start-up 265 to 340 ns, front-end efficiency 0.572 to 0.749,
-dmdrv duty error 0.5 to 7.9 ps, power-down current at most 4.1 nA. bias_start did not finish at sf
--40 C: the light pulls the photodiode node below VSS during the supply ramp before the sleep clamp
-conducts, and the kit's diode model alone stops ngspice with 'timestep too small' near -0.1 V at
-every process corner and temperature tried, so that case stands in signoff/pending.
+passives, ff 105 C with high passives, sf -40 C 1.62 V and fs 105 C 1.62 V on the drawn core
+(runs/crossed_corners.txt, commit 6aa10dd). Every row held there: OTA phase margin 71.6 to 73.0
+degrees, common-mode margin 82.3 to 91.5, bias start-up 265 to 340 ns, front-end efficiency 0.562
+to 0.755, dmdrv duty error 0.5 to 7.9 ps, power-down current at most 6.6 nA. bias_start did not
+finish at sf -40 C: the light pulls the photodiode node below VSS during the supply ramp before the
+sleep clamp conducts, and the kit's diode model alone stops ngspice with 'timestep too small' near
+-0.1 V at every process corner and temperature tried, so that case stands in signoff/pending.
+
+`make recovery` ran a frame of 255 transfers of 1 uA mean fully modulated light, which drives the
+integrator to its rails, and then a 64-transfer frame of the same light, at tt
+(runs/recovery_tt.txt, commit 7f6b41e, extracted core). The first frame held 1129 mV, and the
+frame after it read 339.8 mV, against 341 mV for the same frame from a fresh wake-up in S.
 
 | Run-cost budget | Measured | Run |
 |---|---|---|
 | Logic in a channel bench, at most 500 transistors | 496 (phasegen 484, buffers on en and ready 12) | `make logic-count` |
-| One chan run at tt on one thread, at most 30 CPU minutes | about 45 CPU minutes and 187 thousand time points with the drawn core, eight runs at once, not met | F |
-| `.ci/run` on 8 cores, within 60 minutes | 88 minutes for the channel's `signoff run` alone, not met (eight chan runs at once for about 45 minutes, then the ninth beside wake, hold and phases) | F |
+| One chan run at tt on one thread, at most 30 CPU minutes | about 45 CPU minutes and 187 thousand time points with the drawn core, three runs at once, not met | S |
+| `.ci/run` on 8 cores, within 60 minutes | 83 minutes for the whole script on commit 5de832d, not met (eight chan runs at once for about 45 minutes, then the ninth beside wake, hold and phases) | landing CI of commit 5de832d |
 
 ## Logic flow
 
@@ -312,6 +324,8 @@ signoff/pending, runs `make test` and prints its own wall and CPU time.
 | `make clock-limits` | chan at tt with the clock's high time at 24.98 and 25.02 ns, in runs/ |
 | `make chan-fine` | chan at tt at reltol 5e-5 and a 0.4 ns maximum step (a fifth of the benches' 2 ns), in runs/ |
 | `make crossed` | the blocks' short benches at six corners beside the locked three, in runs/ |
+| `make recovery` | a saturating 255-transfer frame, then a normal frame, at tt, in runs/ |
+| `make plots WAKE=path/wake.dat` | the datasheet's plots in doc/plots/, from runs/ and a wake run's waveforms |
 | `make logic-count` | transistors of logic in a channel bench, from the built netlists |
 | `make test-logic`, `make control-cosim` | the two logic tests alone |
 | `make flow` | the logic through the stock flow, prints the worst setup and hold slack and the route violations |
@@ -331,4 +345,4 @@ signoff/pending, runs `make test` and prints its own wall and CPU time.
 | signoff/ | the channel's configuration, the drawn cells' own configurations (ota, intsw, intcap), the locked limits and the pending list |
 | probes/ | configurations for runs outside CI: the crossed corners and the convergence run |
 | runs/ | recorded results of the long make targets |
-| doc/ | design review table, failure notes and the drawn cells' pictures |
+| doc/ | datasheet and its plots, design review table, failure notes and the drawn cells' pictures |
