@@ -31,3 +31,11 @@ couplings from cm2b and cm1b to ctl fell to 0.91 and 0.74 fF (the rest is where 
 crosses the inverter outputs). The wake run with the extracted OTA (`signoff sim
 signoff/hark_lockin.toml wake --corner tt,ss_cold,ff_hot`, commit 6aa10dd) gave 745, 1164 and
 760 ns, with a ripple of 5.5, 3.3 and 8.4 mV.
+
+What the fix left: chan with all three drawn cells extracted (`signoff sim` on commit 1e5c99d, run
+S) read 33.4, 37.0 and 43.0 dB of DC rejection at tt, ss_cold and ff_hot, against 54.1, 38.8 and
+54.7 dB with the first layout (CI run of commit 514a7c8). The unmodulated frame's residue at tt
+grew from about 0.5 to 6.2 mV, beyond the 1.3 mV that the benches' own tolerance accounts for.
+The track order is the only change between the two runs, so the new neighbours of the outputs, the
+switched nodes and vref are the suspects; the cause is not found. The channel's configuration
+simulates the ota's schematic again until it is.
