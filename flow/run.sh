@@ -1,12 +1,17 @@
 #!/usr/bin/env bash
 # The logic through the kit's stock flow, then sign-off timing at the slow and fast corners and
-# the figures. Every output of the tools goes to build/flow; stdout holds the figures alone.
+# the figures. Every output of the tools goes to flow/ in the run's folder (build/flow outside
+# signoff), so runs side by side do not share one; stdout holds the figures alone.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 : "${FLOW_HOME:?must name the flow folder of ORFS}"
 : "${PDK_ROOT:?must name the folder of the sky130A kit}"
 root=$PWD
-build=$root/build/flow
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+    build=$(realpath -m "$SIGNOFF_DIR")/flow
+else
+    build=$root/build/flow
+fi
 results=$build/results/sky130hd/hark_logic/base
 kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export TMPDIR=/tmp
