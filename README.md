@@ -73,7 +73,7 @@ Rows of the project's own:
 |---|---|---|---|---|
 | Dark offset, mV (within 80) | 51.1 | 59.7 | 41.0 | S |
 | Output at the end of the modulated frame, mV (at most 660) | 341 | 309 | 330 | S |
-| Linear range of the integrator, differential V (at least 0.8) | 1.29 | 0.837 | 1.04 | W |
+| Linear range of the integrator, differential V (at least 0.8) | 1.29 | 0.837 | 1.04 (0.785, missed, with the ota's schematic as the channel's configuration simulates it, `signoff sim` on commit 5af0510) | W |
 | Demodulation efficiency of the front end (at least 0.55, budget 0.75) | 0.671 | 0.571 | 0.788 | F |
 | Duty error added by dmdrv, ps (at most 15) | 6.9 | 4.3 | 6.6 | F |
 | Sample pair spacing error beyond the clock's own, ns (at most 0.1) | 0.072 | 0.056 | 0.058 | F |
