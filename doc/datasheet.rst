@@ -117,7 +117,7 @@ cycles             full-scale input, uA
 =================  ================================
 16                 4.2 (the front end was characterised at 1 uA mean)
 32                 2.1
-64                 1
+64                 1.0
 128                0.52
 255                0.26
 =================  ================================
