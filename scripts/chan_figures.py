@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the chan bench from its waveforms: rejection, gain, offset, active current."""
 import math
-import os
 import sys
 
 import waves
@@ -54,11 +53,7 @@ def figures(data, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"])
-    data = waves.read(os.path.join(folder, "chan.dat"), COLUMNS)
-    for name, value in figures(data, vdd).items():
-        print(waves.figure(name, value))
+    waves.print_run_figures(argv, "chan.dat", COLUMNS, figures)
 
 
 if __name__ == "__main__":

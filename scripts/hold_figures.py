@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Figures of the hold bench: how far the held output moves over the longest hold time."""
-import os
 import sys
 
 import waves
@@ -29,11 +28,7 @@ def figures(data, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"])
-    data = waves.read(os.path.join(folder, "hold.dat"), COLUMNS)
-    for name, value in figures(data, vdd).items():
-        print(waves.figure(name, value))
+    waves.print_run_figures(argv, "hold.dat", COLUMNS, figures)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the recovery run: the held output of a saturating 255-transfer frame and of the
 normal frame after it."""
-import os
 import sys
 
 import waves
@@ -33,11 +32,7 @@ def figures(data, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"])
-    data = waves.read(os.path.join(folder, "recovery.dat"), COLUMNS)
-    for name, value in figures(data, vdd).items():
-        print(waves.figure(name, value))
+    waves.print_run_figures(argv, "recovery.dat", COLUMNS, figures)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Figures of the wake bench: time from each sleep release until the bias and the output common mode
 (its mean over one clock period) have settled, the worst of the two wake-ups, and the gain of the
 first frames."""
-import os
 import sys
 
 import numpy as np
@@ -87,11 +86,7 @@ def figures(data, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"])
-    data = waves.read(os.path.join(folder, "wake.dat"), COLUMNS)
-    for name, value in figures(data, vdd).items():
-        print(waves.figure(name, value))
+    waves.print_run_figures(argv, "wake.dat", COLUMNS, figures)
 
 
 if __name__ == "__main__":

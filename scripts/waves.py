@@ -1,5 +1,6 @@
 """Waveforms that ngspice writes with wrdata (wr_singlescale, wr_vecnames), and edges found in them."""
 import math
+import os
 
 import numpy as np
 
@@ -100,3 +101,12 @@ def figure(name, value):
     if not math.isfinite(value):
         raise WaveError(f"{name} is not a finite number")
     return f"{name} = {value:.6g}"
+
+
+def print_run_figures(argv, dat, columns, figures):
+    """Reads dat from the run's folder (argv[1], else $SIGNOFF_DIR) and prints figures(data, vdd)."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"])
+    data = read(os.path.join(folder, dat), columns)
+    for name, value in figures(data, vdd).items():
+        print(figure(name, value))
