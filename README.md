@@ -43,10 +43,12 @@ hold throughout. The figures come from these runs:
 - V: `signoff sim` of bias_start at the three corners on commit 5c09d31 (the bias block has not
   changed since).
 - L: `signoff sim` of the seq bench on commit a497b01 and of the flow bench on commit 406d43d.
+- M: `signoff sim` of the model bench at the three corners on commit e011131, ota, intsw and intcap
+  extracted; these figures come from the model (below). S repeated them on commit 1e5c99d.
 
 No whole CI run of the final commit exists. A `.ci/run` of commit 7f6b41e was stopped when its
 eight first chan runs, sharing the machine with other runs, ran past their
-60-minute time-out; the time-out is now 90 minutes.
+60-minute time-out, so CI must have the machine to itself.
 
 A figure that misses its limit stands in signoff/pending with its reason.
 
