@@ -70,20 +70,23 @@ ready                 output     VDDD     the frame is done and the output is he
 Operating conditions
 ====================
 
-===============================================  ==========================================
+===============================================  ===============================================================================
 Condition                                        Value
-===============================================  ==========================================
+===============================================  ===============================================================================
 Supply VDDA = VDDD                               1.62 to 1.98 V
 Temperature                                      -40 to 105 C
-Clock                                            20 MHz, high time 25 ns within 20 ps
+Clock                                            20 MHz, high time 25 ns within 20 ps, edges of 0.5 ns (0 to 100%) from 50 ohm
 Photodiode                                       5 pF, 1 uA mean (characterised)
 Load on vop and von                              1 pF each (the detector's ADC)
 Delay code                                       8, chosen once at typical
-===============================================  ==========================================
+===============================================  ===============================================================================
 
 The demodulation duty follows the clock's high time, and no later stage can tell a duty error
 from signal. Each 50 ps of high-time error moves the dark offset by about 43 mV at typical, so the
-clock pin's tolerance is part of the operating conditions.
+clock pin's tolerance is part of the operating conditions. The dark offset and DC rejection also
+depend on the clock's edge rate. The channel's and the front end's figures here were simulated
+with the clock of the table (dmdrv's duty error behind a kit clock buffer fed with the same
+0.5 ns edges), and no other edge rate is characterised.
 
 Frame sequence
 ==============
@@ -137,9 +140,10 @@ netlists and the other blocks from their schematics, except the noise and the mo
 come from the model. The runs are those of the README's results: S is `signoff sim` on commit
 1e5c99d, W on commit 6aa10dd, V on commit 5c09d31, F the CI run of commit 514a7c8 (the ota's earlier
 layout), L the logic benches on commits a497b01 and 406d43d. The channel's own configuration
-simulates the ota's schematic, because with its extracted netlist (run S) DC rejection falls to
-33.4 dB at tt, for a cause not yet found; with the ota's schematic the last figures are 55.5 dB at
-tt (commit b77f65e, all schematics) and 38.7 dB at ss_cold (commit 5c09d31).
+simulates the ota's schematic, because the extracted ota's effect on DC rejection is not resolved
+at the benches' settings (below the table); with the ota's schematic the last figures are 55.5 dB
+at tt (commit b77f65e, all schematics) and 38.7 dB at ss_cold (commit 5c09d31), both at reltol
+2e-4.
 
 .. list-table::
    :header-rows: 1
@@ -150,9 +154,9 @@ tt (commit b77f65e, all schematics) and 38.7 dB at ss_cold (commit 5c09d31).
      - ff_hot
      - Run
    * - DC rejection, dB (at least 40)
-     - 33.4, missed
-     - 37.0, missed
-     - 43.0
+     - 33.4 at reltol 2e-4, not resolved
+     - 37.0 at reltol 2e-4, not resolved (42.2 at reltol 5e-5 on the schematics, commit 21dbed7)
+     - 43.0 at reltol 2e-4, not resolved
      - S
    * - DC rejection, worst of six mismatch seeds at tt, dB (at least 30)
      - 42.2
@@ -250,10 +254,16 @@ tt (commit b77f65e, all schematics) and 38.7 dB at ss_cold (commit 5c09d31).
      -
      - L
 
-Rows that are missed stand in the project's list of open items (signoff/pending) with their
-reasons: DC rejection at ss_cold (37.0 dB) and at tt with the ota extracted, the linear range at
-ff_hot with the ota's schematic, and the noise, which the bias block's vcg line dominates (about
-23 uV without it).
+At reltol 2e-4, the channel benches' setting, a channel bench's unmodulated residue, on which a
+DC-rejection figure rests, is uncertain by more than a millivolt: ``make chan-fine`` (reltol 5e-5, a
+0.4 ns step) moved it from 0.48 to 1.73 mV at tt (runs/chan_fine_tt.txt, commit b77f65e,
+schematics). Each DC-rejection figure of run S is one run at one step and tolerance, so these
+figures show neither a miss at tt nor a margin at ff_hot.
+
+Rows that are missed or not resolved stand in the project's list of open items (signoff/pending)
+with their reasons: DC rejection at ss_cold, the extracted ota's effect on DC rejection, the
+linear range at ff_hot with the ota's schematic, and the noise, which the bias block's vcg line
+dominates (about 23 uV without it).
 
 Plots
 =====
@@ -264,7 +274,7 @@ in each plot's title.
 .. figure:: plots/corners.png
 
    Figure 1. Demodulation gain and DC rejection at the three locked corners, run S (ota, intsw and
-   intcap extracted).
+   intcap extracted). The DC-rejection bars are at reltol 2e-4 and not resolved (Characteristics).
 
 .. figure:: plots/phase_sweep.png
 

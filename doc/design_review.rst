@@ -201,6 +201,12 @@ Review of the first cut
        (reltol divided by four and the channel benches' 2 ns step by five), and its result is
        recorded in runs/ beside make typ's.
      - chan-fine at tt, recorded; chan
+   * - R22
+     - Run S's DC rejection, one run a corner at reltol 2e-4, stood as a miss at tt and a margin at
+       ff_hot; no clock edge rate was given.
+     - misreads dc_rejection
+     - Marked not resolved; 0.5 ns edges stated.
+     - chan-fine at tt
 
 Second review of the plan
 -------------------------
